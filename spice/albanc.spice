@@ -1,0 +1,15 @@
+* albanc: the IP's top level (first cut, schematic)
+*
+* Ports (architecture, ports of the IP): LINE is the column line (X1 and the follower's gate); OUT the
+* follower's output into the sampling load; IBIAS a 10 uA reference current sunk by an NMOS diode;
+* CODE0..CODE2 the static code n (the line loses 2.2 + 0.15 n pF); RST_N low forces code 0.
+.subckt albanc LINE OUT IBIAS CODE0 CODE1 CODE2 RST_N VDD VSS
+XBIAS IBIAS NB NBC PB PBC VBY VBX VDD VSS albanc_bias  $ cascoded mirrors from IBIAS: every current source's gate line
+XCORE LINE S0 S1 S2 S0_B S1_B S2_B PB PBC NB NBC VBY VBX VDD VSS albanc_core  $ GCM-2: the negative capacitor on LINE
+XFOL LINE OUT NB VDD VSS albanc_follower  $ the column's NMOS source follower into the sampling load
+XCTRL CODE0 CODE1 CODE2 RST_N S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_ctrl  $ kit cells: code and reset to the bank's switch gates
+XCW_PB PB VSS cparasitic c=10f  $ wire: bias line across the core
+XCW_NB NB VSS cparasitic c=10f  $ wire: bias line across the core
+XCW_VBY VBY VSS cparasitic c=10f  $ wire: bias line to both VCIIs and the VR replica
+XCW_VBX VBX VSS cparasitic c=10f  $ wire: bias line to both VCIIs' X cascodes
+.ends albanc
