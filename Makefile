@@ -10,7 +10,7 @@ BLOCKS  := blk_bias blk_follower blk_bank blk_vcii blk_vr
 
 # gm/ID tables of sg13_lv nmos and pmos (build/tables, not committed), read by design/size_*.py.
 tables:
-	python3 design/tables.py
+	python3 design/tables.py --all
 
 # Every bench of the canceller at tt, one after another, printing its figures (a missed row is
 # printed, not fatal; a bench that fails to run fails this target).

@@ -40,11 +40,11 @@
 XMP1R yb1 PB VDD VDD sg13_lv_pmos w=8.5u l=2u  $ one finger of MP1 (PB): the sensor's current per finger
 XMP1CR yb PBC yb1 VDD sg13_lv_pmos w=10u l=0.5u  $ one finger of MP1C: same node-B level as the VCII
 XMN1R yb VBY yr VSS sg13_lv_nmos w=4u l=1u  $ one finger of MN1 on VBY: YR = VBY - VGS(MN1) = V(Y)
-XMN2R yr yb VSS VSS sg13_lv_nmos w=2u l=1u  $ one finger of MN2: the FVF shunt that holds YR
+XMN2R yr yb VSS VSS sg13_lv_nmos w=1.5u l=1u  $ one finger of MN2: the FVF shunt that holds YR
 * -- Z replica: a quarter of the VCII's Z buffer (MP5 two of eight fingers, MN5/MN6 one of four) --
 XMP5R ar PB VDD VDD sg13_lv_pmos w=8.5u l=2u m=2  $ two fingers of MP5: a quarter of the buffer's current
 XMN5R ar VR zr VSS sg13_lv_nmos w=2.5u l=0.25u  $ one 2.5 um finger of MN5 (w=10u ng=4): ZR = VR - VGS(MN5) at its density
-XMN6R zr ar VSS VSS sg13_lv_nmos w=2.5u l=0.25u  $ one finger of MN6: holds MN5R's drain at the VCII's node-A level
+XMN6R zr ar VSS VSS sg13_lv_nmos w=0.625u l=0.5u  $ one finger of MN6 (w=2.5u ng=4): holds MN5R's drain at the VCII's node-A level
 * -- OTA: ZR against YR, output G; slow, low current for low noise at G --
 XMPT ot PB VDD VDD sg13_lv_pmos w=0.8u l=2u  $ tail about 1.1 uA from PB: gm of the pair sets the level loop's 50 kHz with CG
 XMPA oa yr ot ot sg13_lv_pmos w=2u l=2u  $ pair, diode side, on YR: weak inversion; body on its source for headroom at 1.08 V
