@@ -10,6 +10,8 @@ VPIXB pixb 0 dc 0.75 ac 1
 let cpf = vector(8)
 let worst = 0
 let stepok = 1
+let minstep = 1
+let maxstep = 0
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset
@@ -29,6 +31,12 @@ end
 foreach c 1 2 3 4 5 6 7
   let stepv = cpf[$c] - cpf[$c - 1]
   echo step{$c}_pf = $&stepv
+  if stepv < minstep
+    let minstep = stepv
+  end
+  if stepv > maxstep
+    let maxstep = stepv
+  end
   if stepv < 0.10
     let stepok = 0
   end
@@ -40,5 +48,7 @@ if stepok = 0
   let worst = 100
 end
 echo steps_ok = $&stepok
+echo min_step_pf = $&minstep
+echo max_step_pf = $&maxstep
 echo worst_err_pct = $&worst
 .endc

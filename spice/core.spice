@@ -4,8 +4,8 @@
 * X1 is the line. Z1 copies the line; C1 turns it into a current into Y2; X2 conveys it into R1;
 * Z2 copies V(X2); R2 turns that into a current into Y1; X1 pushes it into the line:
 * i = +s*C1*(R1/R2)*v, a negative capacitor Cn = K*C1*alpha1*alpha2*beta1*beta2, K = R1/R2.
-* Each VCII's alpha*beta is about 0.75 at tt (body effect of the Z follower, current division in the
-* Y sensor), so K = R1/R2 runs from 15/8.5 to 22/8.5 for 2.2 to 3.25 pF at about 91%.
+* Each VCII's alpha*beta is about 0.7 at tt (body effect of the Z follower, current division in the
+* Y sensor), so K = R1/R2 runs from 15/7 to 22/7 for 2.2 to 3.25 pF at about 89%.
 * The block that will be drawn: both VCIIs, C1, R2, the R1 bank and the VR buffer.
 *
 * Junction areas: every MOS is a kit subcircuit that computes as/ad/ps/pd from w and ng.
@@ -14,33 +14,31 @@
 * loop break: main, minus of XC1
 XV1 Y1 LINE Z1 PB PBC VBY VBX VDD VSS albanc_vcii  $ VCII+ #1: X1 on the line, sized for compliance, offset and Rx
 XV2 Y2 X2 Z2 PB PBC VBY VBX VDD VSS albanc_vcii  $ VCII+ #2: the same circuit; X2 carries C1's current into R1
-XC1 Y2 Z1 cap_cmim w=36.5u l=36.5u  $ C1 = 2.0 pF (1.5 fF/um2, 1332 um2), first cut of the architecture's trade table; bottom plate (MINUS) on Z1, the driven node
-XR2 Z2 Y1 VSS albanc_r2  $ R2: 8.5 rppd units of R1's unit, 2.9 kOhm, so K holds over corners
+XRY2 Y2 Y2C VSS rppd w=2u l=0.5u  $ about 100 Ohm in series with C1 at Y2: damps Y2's sensor loop, which C1 and the main loop make ring (phase margin 44.5 degrees without it at slow_hot and fast_cold, about 50 with it; loops bench); 341 Ohm gave 55 degrees but 0.5 dB more peaking (0.68 ns of tau2)
+XC1 Y2C Z1 cap_cmim w=36.5u l=36.5u  $ C1 = 2.0 pF (1.5 fF/um2, 1332 um2), first cut of the architecture's trade table; bottom plate (MINUS) on Z1, the driven node
+XR2 Z2 Y1 VSS albanc_r2  $ R2: 7 rppd units of R1's unit, 2.39 kOhm, so K holds over corners
 XB X2 VR S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_r1bank  $ R1 = 15 + n units between X2 and VR, code n
 XVR VR PB PBC NB NBC VBY VDD VSS albanc_vr  $ VR: R1's return, a low-impedance level from a replica so that V(Z2) = V(Y1)
 XCW_LINE LINE VSS cparasitic c=20f  $ wire: X1 to the core's edge, about 100 um of Metal2
 XCW_Z1 Z1 VSS cparasitic c=5f  $ wire: Z1 to C1's bottom plate
-XCW_Y2 Y2 VSS cparasitic c=5f  $ wire: C1's top plate to Y2
+XCW_Y2 Y2C VSS cparasitic c=5f  $ wire: C1's top plate to Y2
 XCW_X2 X2 VSS cparasitic c=5f  $ wire: X2 to the bank, kept short (architecture, layout)
 XCW_Z2 Z2 VSS cparasitic c=5f  $ wire: Z2 to R2
 XCW_Y1 Y1 VSS cparasitic c=5f  $ wire: R2 to Y1
 XCW_VR VR VSS cparasitic c=10f  $ wire: VR to the bank's far end
 .ends albanc_core
 
-* R2: 8.5 rppd units (the R1 bank's unit, w = 1 um, l = 1.055 um, 341 Ohm at tt: 70 Ohm of heads and
-* contacts plus 257 Ohm/um): eight in series and two in parallel, 2.9 kOhm, so K = R1/R2 holds over
-* corners. 8.5 and not 15: each VCII's alpha*beta is about 0.75 (the Z follower's body effect and the
-* sensor's current division). With 7.5 units the codes bench at tt gave 2.92 pF at code 4 (104% of
-* 2.8 pF); 8.5 units centre the codes near 91% of their values (architecture, cancellation spread).
+* R2: 7 rppd units in series (the R1 bank's unit, w = 1 um, l = 1.055 um, 341 Ohm at tt: 70 Ohm of
+* heads and contacts plus 257 Ohm/um), 2.39 kOhm, so K = R1/R2 holds over corners. 7 and not 15:
+* each VCII's alpha*beta is about 0.7 (the Z follower's body effect, the sensor's current division),
+* and the codes bench at tt puts 7 units at about 89% of the code values (architecture, cancellation
+* spread: 91% aimed).
 .subckt albanc_r2 A B BN
-XU1 A n1 BN rppd w=1u l=1.055u  $ unit 1 of 8
+XU1 A n1 BN rppd w=1u l=1.055u  $ unit 1 of 7
 XU2 n1 n2 BN rppd w=1u l=1.055u  $ unit 2
 XU3 n2 n3 BN rppd w=1u l=1.055u  $ unit 3
 XU4 n3 n4 BN rppd w=1u l=1.055u  $ unit 4
 XU5 n4 n5 BN rppd w=1u l=1.055u  $ unit 5
 XU6 n5 n6 BN rppd w=1u l=1.055u  $ unit 6
-XU7 n6 n7 BN rppd w=1u l=1.055u  $ unit 7
-XU8 n7 n8 BN rppd w=1u l=1.055u  $ unit 8
-XUHA n8 B BN rppd w=1u l=1.055u  $ half unit: two units in parallel, A of 2
-XUHB n8 B BN rppd w=1u l=1.055u  $ half unit: two units in parallel, B of 2
+XU7 n6 B BN rppd w=1u l=1.055u  $ unit 7
 .ends albanc_r2

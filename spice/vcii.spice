@@ -29,10 +29,10 @@
 * -- Y sensor, 40 uA --
 XMP1 B1 PB VDD VDD sg13_lv_pmos w=8.5u l=2u m=4  $ four PMOS units (10 uA each at L = 2 um): the sensor's 40 uA; Ry fell from 140 to 105 Ohm going from 30 to 40 uA
 XMP1C B PBC B1 VDD sg13_lv_pmos w=10u l=0.5u m=4  $ cascode units (one per unit under it, as the bias block sets PBC): raises node B's resistance, the FVF loop gain gm2*R_B; short L keeps B's capacitance low
-XMN1 B VBY Y VSS sg13_lv_nmos w=4u l=1u m=4  $ common gate at VBY: L = 1 um for gm1*ro1 about 20 (Ry ~ 1/(gm1*ro1*gm2)); same density as the VBY reference
-XMN2 Y B VSS VSS sg13_lv_nmos w=1.5u l=1u m=4  $ the shunt that sinks Y's current: W/L = 1.5 a finger puts B 0.15-0.2 V above Y, so MN1 stays saturated at fast_hot too (W/L = 2 left 0.15 V there)
-XMN3 XC B VSS VSS sg13_lv_nmos w=1.5u l=1u m=4  $ a copy of MN2: beta = 1 nominal and X's 40 uA bias
-XMN3C X VBX XC VSS sg13_lv_nmos w=4u l=1u m=4  $ a copy of MN1 on VBX (VBY's level, its own filtered line): holds MN3's drain at Y's level and cascodes X (Rx)
+XMN1 B VBY Y VSS sg13_lv_nmos w=2u l=0.5u m=4  $ common gate at VBY, the VBY reference unit (w=2u l=0.5u, 10 uA a finger): short L for a fast sensor (L = 1 um gave 2.8 ns of canceller delay at tt against 2.0 ns; delay bench); Ry ~ 1/(gm1*ro1*gm2)
+XMN2 Y B VSS VSS sg13_lv_nmos w=0.75u l=0.5u m=4  $ the shunt that sinks Y's current: W/L = 1.5 a finger puts B 0.15-0.2 V above Y, so MN1 stays saturated at fast_hot; short L keeps node B's capacitance, the sensor's delay, low
+XMN3 XC B VSS VSS sg13_lv_nmos w=0.75u l=0.5u m=4  $ a copy of MN2: beta = 1 nominal and X's 40 uA bias
+XMN3C X VBX XC VSS sg13_lv_nmos w=2u l=0.5u m=4  $ a copy of MN1 on VBX (VBY's level, its own filtered line): holds MN3's drain at Y's level and cascodes X (Rx)
 XMP3 X PB VDD VDD sg13_lv_pmos w={xwp} l={xlp} m=4  $ four PMOS units: X's 40 uA class-A bias (linear +-35 uA); long L and low gm/ID for noise and Rx
 * -- Z buffer, 80 uA --
 XMP5 A PB VDD VDD sg13_lv_pmos w=8.5u l=2u m=8  $ eight PMOS units: 80 uA, the most that Z sources (Z2 drives R2 with up to +-25 uA)

@@ -39,8 +39,8 @@
 * -- Y replica: one finger of the VCII's Y sensor (MP1, MP1C, MN1, MN2), same density --
 XMP1R yb1 PB VDD VDD sg13_lv_pmos w=8.5u l=2u  $ one finger of MP1 (PB): the sensor's current per finger
 XMP1CR yb PBC yb1 VDD sg13_lv_pmos w=10u l=0.5u  $ one finger of MP1C: same node-B level as the VCII
-XMN1R yb VBY yr VSS sg13_lv_nmos w=4u l=1u  $ one finger of MN1 on VBY: YR = VBY - VGS(MN1) = V(Y)
-XMN2R yr yb VSS VSS sg13_lv_nmos w=1.5u l=1u  $ one finger of MN2: the FVF shunt that holds YR
+XMN1R yb VBY yr VSS sg13_lv_nmos w=2u l=0.5u  $ one finger of MN1 on VBY: YR = VBY - VGS(MN1) = V(Y)
+XMN2R yr yb VSS VSS sg13_lv_nmos w=0.75u l=0.5u  $ one finger of MN2: the FVF shunt that holds YR
 * -- Z replica: a quarter of the VCII's Z buffer (MP5 two of eight fingers, MN5/MN6 one of four) --
 XMP5R ar PB VDD VDD sg13_lv_pmos w=8.5u l=2u m=2  $ two fingers of MP5: a quarter of the buffer's current
 XMN5R ar VR zr VSS sg13_lv_nmos w=2.5u l=0.25u  $ one 2.5 um finger of MN5 (w=10u ng=4): ZR = VR - VGS(MN5) at its density
