@@ -6,7 +6,7 @@ CONFIG  := signoff/albanc.toml
 BENCHES := cancel codes bw peak thd noise startup settle loops
 BLOCKS  := blk_bias blk_follower blk_bank blk_vcii blk_vr
 
-.PHONY: tables typ blocks test
+.PHONY: tables typ blocks plots test
 
 # gm/ID tables of sg13_lv nmos and pmos (build/tables, not committed), read by design/size_*.py.
 tables:
@@ -20,6 +20,10 @@ typ: | build
 	  if grep -Eq "runs failed|gave no value|ngspice:|exited with|SIGNOFF ERROR" build/typ.$$b.log; then failed="$$failed $$b"; fi; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make typ: benches that did not run:$$failed"; exit 1; fi
+
+# The datasheet's plots (docs/*.png, generated) from the runs of make typ.
+plots:
+	python3 docs/plots.py
 
 # Each block alone on its own bench, at tt.
 blocks:

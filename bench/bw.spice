@@ -11,6 +11,7 @@ let hc = db(v(line))
 let hb = db(v(lineb))
 let tc = hc[0] - 3
 let tb = hb[0] - 3
+wrdata bw_code6.txt hc hb
 meas ac f6 when hc=$&tc fall=1
 meas ac fbare when hb=$&tb fall=1
 let bw_bare_mhz = fbare/1e6

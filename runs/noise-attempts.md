@@ -1,0 +1,22 @@
+# noise_mid: recorded attempts
+
+Row: added noise at the line, mid code 4, 10 kOhm source noiseless, 1 kHz to 20 MHz, at most 300 uV at
+slow_hot (schematic). Each figure is from `signoff sim signoff/albanc.toml noise --corner C` on the
+circuit as it stood (schematic, kit models).
+
+| # | change | circuit state | result | side effects |
+|---|---|---|---|---|
+| 0 | none | first cut: bias lines unfiltered, an ideal stand-in for the VR level (private copy of the tree), R2 = 7.5 units, C1 = 2 pF | 630 uV at tt | the bias block held about half the noise power |
+| 1 | RC filters on NB, PB, VBY (200 kOhm rhigh, 2 pF MOS) | as 0 | 513 uV at tt; with the real VR and R2 = 8.5 units, 457 uV at slow_hot | start-up 10-17 us (row: 20 us) |
+| 2 | C1 3 pF, R2 13 units (K 1.5 times lower) | as 1 | 358 uV at slow_hot | mid-code 2 kOhm peaking 2.6 dB at slow_hot, loops 38.7 degrees |
+| 3 | C1 4 pF, R2 17 units (K 2 times lower) | as 1 | 324 uV at slow_hot | top-code 10 kOhm peaking 2.0 dB, mid-code 2 kOhm 3.3 dB, loops 35.7 degrees |
+
+Kept: attempt 1 with C1 = 2 pF. The circuit of the first landing (short sensor devices, R2 = 7 units,
+100 Ohm at Y2) reads 538 uV at slow_hot and 528 uV at tt.
+
+Shares (tt, landing circuit): VCII #2's MN3, MN2, MP1, MP3 about 170-200 uV each (X2's current noise
+reaches the line multiplied by K = R1/R2, about 2.7 at code 4); VCII #1's MP1, MN3, MN2, MP3 100-150 uV
+each; the VR buffer's OTA pair about 90 uV. Every current source in the X path adds its full current
+noise (an FVF sensor passes its top source's and its shunt's noise to X with gain 1). The architecture's
+budget of 3 pA/rtHz per X needs degenerated sources (no headroom for X's PMOS source at 1.08 V) or a
+lower K with a faster Y2 (attempts 2 and 3 traded the noise for peaking). Out of reach for this cut.
