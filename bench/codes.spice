@@ -37,12 +37,12 @@ foreach c 1 2 3 4 5 6 7
   if stepv > maxstep
     let maxstep = stepv
   end
-  if stepv < 0.10
-    let stepok = 0
-  end
-  if stepv > 0.18
-    let stepok = 0
-  end
+end
+if minstep < 0.10
+  let stepok = 0
+end
+if maxstep > 0.18
+  let stepok = 0
 end
 if stepok = 0
   let worst = 100
