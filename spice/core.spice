@@ -14,7 +14,7 @@
 * loop break: main, minus of XC1
 XV1 Y1 LINE Z1 PB PBC VBY VBX VDD VSS albanc_vcii  $ VCII+ #1: X1 on the line, sized for compliance, offset and Rx
 XV2 Y2 X2 Z2 PB PBC VBY VBX VDD VSS albanc_vcii  $ VCII+ #2: the same circuit; X2 carries C1's current into R1
-XRY2 Y2 Y2C VSS rppd w=2u l=0.5u  $ about 100 Ohm in series with C1 at Y2: damps Y2's sensor loop, which C1 and the main loop make ring (phase margin 44.5 degrees without it at slow_hot and fast_cold, about 50 with it; loops bench); 341 Ohm gave 55 degrees but 0.5 dB more peaking (0.68 ns of tau2)
+XRY2 Y2 Y2C VSS rppd w=2u l=0.5u  $ about 100 Ohm in series with C1 at Y2: damps Y2's sensor loop, which C1 and the main loop make ring (phase margin 44.5 degrees without it at slow_hot and fast_cold, about 50 with it; loops bench); 341 Ohm gave 53-58 degrees but 0.3-0.7 dB more peaking (0.68 ns of tau2)
 XC1 Y2C Z1 cap_cmim w=36.5u l=36.5u  $ C1 = 2.0 pF (1.5 fF/um2, 1332 um2), first cut of the architecture's trade table; bottom plate (MINUS) on Z1, the driven node
 XR2 Z2 Y1 VSS albanc_r2  $ R2: 7 rppd units of R1's unit, 2.39 kOhm, so K holds over corners
 XB X2 VR S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_r1bank  $ R1 = 15 + n units between X2 and VR, code n

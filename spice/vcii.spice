@@ -29,7 +29,7 @@
 * -- Y sensor, 40 uA --
 XMP1 B1 PB VDD VDD sg13_lv_pmos w=8.5u l=2u m=4  $ four PMOS units (10 uA each at L = 2 um): the sensor's 40 uA; Ry fell from 140 to 105 Ohm going from 30 to 40 uA
 XMP1C B PBC B1 VDD sg13_lv_pmos w=10u l=0.5u m=4  $ cascode units (one per unit under it, as the bias block sets PBC): raises node B's resistance, the FVF loop gain gm2*R_B; short L keeps B's capacitance low
-XMN1 B VBY Y VSS sg13_lv_nmos w=2u l=0.5u m=4  $ common gate at VBY, the VBY reference unit (w=2u l=0.5u, 10 uA a finger): short L for a fast sensor (L = 1 um gave 2.8 ns of canceller delay at tt against 2.0 ns; delay bench); Ry ~ 1/(gm1*ro1*gm2)
+XMN1 B VBY Y VSS sg13_lv_nmos w=2u l=0.5u m=4  $ common gate at VBY, the VBY reference unit (w=2u l=0.5u, 10 uA a finger): short L for a fast sensor (with MN1, MN2, MN3 at L = 1 um the canceller's delay was 2.8 ns at tt, at 0.5 um 2.0 ns; delay bench); Ry ~ 1/(gm1*ro1*gm2)
 XMN2 Y B VSS VSS sg13_lv_nmos w=0.75u l=0.5u m=4  $ the shunt that sinks Y's current: W/L = 1.5 a finger puts B 0.15-0.2 V above Y, so MN1 stays saturated at fast_hot; short L keeps node B's capacitance, the sensor's delay, low
 XMN3 XC B VSS VSS sg13_lv_nmos w=0.75u l=0.5u m=4  $ a copy of MN2: beta = 1 nominal and X's 40 uA bias
 XMN3C X VBX XC VSS sg13_lv_nmos w=2u l=0.5u m=4  $ a copy of MN1 on VBX (VBY's level, its own filtered line): holds MN3's drain at Y's level and cascodes X (Rx)
