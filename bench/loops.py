@@ -34,10 +34,10 @@ PINS = {"drain": 0, "gate": 1, "source": 2, "body": 3, "plus": 0, "minus": 1}
 # Where each block sits: (file, subcircuit, instance paths of that subcircuit from the bench's XDUT).
 BLOCKS = [
     ("spice/vcii.spice", "albanc_vcii", ["xcore.xv1", "xcore.xv2"]),
-    ("spice/vr.spice", "albanc_vr", ["xcore.xvr"]),
+    ("spice/vr.spice", "albanc_vr", ["xvr"]),
     ("spice/core.spice", "albanc_core", ["xcore"]),
 ]
-PARENTS = {"albanc_vcii": "albanc_core", "albanc_vr": "albanc_core", "albanc_core": "albanc"}
+PARENTS = {"albanc_vcii": "albanc_core", "albanc_vr": "albanc", "albanc_core": "albanc"}
 
 
 def fail(message):

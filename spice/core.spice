@@ -6,11 +6,13 @@
 * i = +s*C1*(R1/R2)*v, a negative capacitor Cn = K*C1*alpha1*alpha2*beta1*beta2, K = R1/R2.
 * Each VCII's alpha*beta is about 0.7 at tt (body effect of the Z follower, current division in the
 * Y sensor), so K = R1/R2 runs from 15/7 to 22/7 for 2.2 to 3.25 pF at about 89%.
-* The block that will be drawn: both VCIIs, C1, R2, the R1 bank and the VR buffer.
+* The block that will be drawn: both VCIIs, C1, R2 and the R1 bank. The VR buffer (R1's return) sits
+* at the level above (albanc.spice) and reaches the bank's far end through port VR; Y1 and Z2 are
+* ports so that its slow level servo can read them.
 *
 * Junction areas: every MOS is a kit subcircuit that computes as/ad/ps/pd from w and ng.
 * Wire loads (estimates until the core is drawn): named kit capacitors XCW_<net>, which follow the corner.
-.subckt albanc_core LINE S0 S1 S2 S0_B S1_B S2_B PB PBC NB NBC VBY VBX VDD VSS
+.subckt albanc_core LINE VR Y1 Z2 S0 S1 S2 S0_B S1_B S2_B PB PBC VBY VBX VDD VSS
 * loop break: main, minus of XC1
 XV1 Y1 LINE Z1 PB PBC VBY VBX VDD VSS albanc_vcii  $ VCII+ #1: X1 on the line, sized for compliance, offset and Rx
 XV2 Y2 X2 Z2 PB PBC VBY VBX VDD VSS albanc_vcii  $ VCII+ #2: the same circuit; X2 carries C1's current into R1
@@ -18,7 +20,6 @@ XRY2 Y2 Y2C VSS rppd w=2u l=0.5u  $ about 100 Ohm in series with C1 at Y2: damps
 XC1 Y2C Z1 cap_cmim w=36.5u l=36.5u  $ C1 = 2.0 pF (1.5 fF/um2, 1332 um2), first cut of the architecture's trade table; bottom plate (MINUS) on Z1, the driven node
 XR2 Z2 Y1 VSS albanc_r2  $ R2: 7 rppd units of R1's unit, 2.39 kOhm, so K holds over corners
 XB X2 VR S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_r1bank  $ R1 = 15 + n units between X2 and VR, code n
-XVR VR PB PBC NB NBC VBY VDD VSS albanc_vr  $ VR: R1's return, a low-impedance level from a replica so that V(Z2) = V(Y1)
 XCW_LINE LINE VSS cparasitic c=20f  $ wire: X1 to the core's edge, about 100 um of Metal2
 XCW_Z1 Z1 VSS cparasitic c=5f  $ wire: Z1 to C1's bottom plate
 XCW_Y2 Y2C VSS cparasitic c=5f  $ wire: C1's top plate to Y2
