@@ -16,7 +16,13 @@ sensor of VCII #2, whose Y has no DC load but C1) is judged at its crossings all
 stays closed while a local loop is broken, so a local return ratio carries the main loop too. Main loop (positive feedback, T near -Cn/C_line): gain margin at each crossing
 of the negative real axis.
 
-Prints pm_<instance>_<loop>_deg, pm_min_deg, main_gm_db and main_t_max.
+The VR buffer's level loop (break `level` in albanc_vr, design review R16) is slow: tens of kHz in the
+first cut, near or below 1 kHz in the second. Its sweep starts at 1 Hz (the others' at 10 Hz, as
+before), and its unity-gain frequency is the first fall of |T| through 1 above the sweep's start,
+interpolated in log |T| against log f; |T| at or under 1 at 1 Hz, or never falling through 1, is an
+error. Its phase margin is judged with the local loops', as before.
+
+Prints pm_<instance>_<loop>_deg, pm_min_deg, vr_level_ugf_khz, main_gm_db and main_t_max.
 Exits non-zero when a simulation fails or a loop can't be found or measured.
 """
 
@@ -38,6 +44,9 @@ BLOCKS = [
     ("spice/core.spice", "albanc_core", ["xcore"]),
 ]
 PARENTS = {"albanc_vcii": "albanc_core", "albanc_vr": "albanc", "albanc_core": "albanc"}
+# The .ac sweep's start, 10 Hz unless the loop is named here (subcircuit, loop name): the VR's level loop.
+LEVEL = ("albanc_vr", "level")
+START_HZ = {LEVEL: 1.0}
 
 
 def fail(message):
@@ -125,6 +134,18 @@ def margins(freq, t, positive):
     return min(found) if found else 180.0
 
 
+def unity_gain(freq, t):
+    """The first frequency above the sweep's start where |T| falls through 1 (log-log interpolation)."""
+    mags = np.abs(t)
+    if mags[0] <= 1:
+        fail(f"the level loop's |T| is {mags[0]:.3g} at {freq[0]:g} Hz, not above 1: no unity-gain frequency to find")
+    for k in range(len(t) - 1):
+        if mags[k] > 1 >= mags[k + 1]:
+            share = math.log(mags[k]) / (math.log(mags[k]) - math.log(mags[k + 1]))
+            return math.exp(math.log(freq[k]) + share * (math.log(freq[k + 1]) - math.log(freq[k])))
+    fail("the level loop's |T| never falls through 1 in the sweep")
+
+
 def main():
     netlist = Path(env("SIGNOFF_NETLIST")).read_text()
     header = env("SIGNOFF_HEADER")
@@ -132,7 +153,7 @@ def main():
     levels = (ROOT / "spice/core.spice").read_text() + "\n" + (ROOT / "spice/albanc.spice").read_text()
     whole = netlist + "\n" + levels
     fixture = re.sub(r"(?im)^\.include\s+spice/\S+\s*$", "", (ROOT / "bench/fixture.spice").read_text())
-    results, main_gm, main_max = {}, None, None
+    results, main_gm, main_max, level_ugf = {}, None, None, None
     for path, name, instances in BLOCKS:
         for loop, pin, device in breaks(path):
             for instance in instances:
@@ -154,9 +175,9 @@ def main():
                     ".param code=7 rs=100k tian=0",
                     "VPIX pix 0 dc 0.75", "VPIXB pixb 0 dc 0.75",
                     ".control", "set num_threads=1",
-                    "alterparam tian=0", "reset", "ac dec 40 10 1e10",
+                    "alterparam tian=0", "reset", f"ac dec 40 {START_HZ.get((name, loop), 10.0):g} 1e10",
                     f"wrdata {folder}/loop_{label}_v.txt v({probe}.{node}_t) i(v.{probe}.vtian)",
-                    "alterparam tian=1", "reset", "ac dec 40 10 1e10",
+                    "alterparam tian=1", "reset", f"ac dec 40 {START_HZ.get((name, loop), 10.0):g} 1e10",
                     f"wrdata {folder}/loop_{label}_i.txt v({probe}.{node}_t) i(v.{probe}.vtian)",
                     ".endc", ".end", ""]))
                 done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
@@ -177,9 +198,14 @@ def main():
                 else:
                     results[label] = margins(freq, t, positive=False)
                     print(f"pm_{label}_deg = {results[label]:.2f}")
+                if (name, loop) == LEVEL:
+                    level_ugf = unity_gain(freq, t)
     if not results or main_gm is None:
         fail("no loop was measured")
+    if level_ugf is None:
+        fail(f"no '* loop break: {LEVEL[1]}, ...' in .subckt {LEVEL[0]}: the VR's level loop was not measured")
     print(f"pm_min_deg = {min(results.values()):.2f}")
+    print(f"vr_level_ugf_khz = {level_ugf / 1e3:.4g}")
     print(f"main_gm_db = {main_gm:.3f}")
 
 

@@ -81,8 +81,8 @@ XMN4  PBC IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1        ; NMOS unit (unca
 
 * -- VBY: 10 uA into a copy of the VBY reference unit over a triode device
 XMP5  VBYI PBI VDD VDD sg13_lv_pmos w=8.5u l=2u ng=1 m=1    ; PMOS unit, 10 uA
-XMNY  VBYI VBYI ny VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1      ; VBY reference unit, diode: VBY - V(ny) = VGS(MN1) at every corner
-XMNT  ny VBYI VSS VSS sg13_lv_nmos w=2.4u l=4u ng=1 m=1      ; triode, gate VBY: V(ny) = 0.19 V at tt (self-cascode)
+XMNY  VBYI VBYI ny VSS sg13_lv_nmos w=8u l=0.5u ng=1 m=1      ; VBY reference unit, diode: VBY - V(ny) = VGS(MN1) at every corner
+XRNY  ny VSS VSS rppd w=0.5u l=50u                            ; Y level: V(ny) = 10 uA * 26 kOhm = 0.26 V
 XRVBY VBYI VBY VSS rhigh w=0.5u l=73.5u                      ; noise filter: 200 kOhm to the VBY line
 XCVBY VSS VBY VSS VSS sg13_lv_nmos w=20u l=10u                ; noise filter: about 2 pF of gate to VSS, corner 0.4 MHz
 XRVBX VBYI VBX VSS rhigh w=0.5u l=73.5u                      ; VBX: VBY's level on its own filtered line, for the X cascodes (the line swings on them)

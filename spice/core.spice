@@ -14,10 +14,10 @@
 * Wire loads (estimates until the core is drawn): named kit capacitors XCW_<net>, which follow the corner.
 .subckt albanc_core LINE VR Y1 Z2 S0 S1 S2 S0_B S1_B S2_B PB PBC VBY VBX VDD VSS
 * loop break: main, minus of XC1
-XV1 Y1 LINE Z1 PB PBC VBY VBX VDD VSS albanc_vcii  $ VCII+ #1: X1 on the line, sized for compliance, offset and Rx
-XV2 Y2 X2 Z2 PB PBC VBY VBX VDD VSS albanc_vcii  $ VCII+ #2: the same circuit; X2 carries C1's current into R1
+XV1 Y1 LINE Z1 PB PBC VBY VBX VDD VSS albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u  $ VCII+ #1: X1 on the line, sized for compliance, offset and Rx
+XV2 Y2 X2 Z2 PB PBC VBY VBX VDD VSS albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u  $ VCII+ #2: the same circuit; X2 carries C1's current into R1
 XRY2 Y2 Y2C VSS rppd w=2u l=0.5u  $ about 100 Ohm in series with C1 at Y2: damps Y2's sensor loop, which C1 and the main loop make ring (phase margin 44.5 degrees without it at slow_hot and fast_cold, about 50 with it; loops bench); 341 Ohm gave 53-58 degrees but 0.3-0.7 dB more peaking (0.68 ns of tau2)
-XC1 Y2C Z1 cap_cmim w=36.5u l=36.5u  $ C1 = 2.0 pF (1.5 fF/um2, 1332 um2), first cut of the architecture's trade table; bottom plate (MINUS) on Z1, the driven node
+XC1 Y2C Z1 cap_cmim w=51.6u l=51.6u  $ C1 = 2.0 pF (1.5 fF/um2, 1332 um2), first cut of the architecture's trade table; bottom plate (MINUS) on Z1, the driven node
 XR2 Z2 Y1 VSS albanc_r2  $ R2: 7 rppd units of R1's unit, 2.39 kOhm, so K holds over corners
 XB X2 VR S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_r1bank  $ R1 = 15 + n units between X2 and VR, code n
 XCW_LINE LINE VSS cparasitic c=20f  $ wire: X1 to the core's edge, about 100 um of Metal2
@@ -35,11 +35,21 @@ XCW_VR VR VSS cparasitic c=10f  $ wire: VR to the bank's far end
 * and the codes bench at tt puts 7 units at about 89% of the code values (architecture, cancellation
 * spread: 91% aimed).
 .subckt albanc_r2 A B BN
-XU1 A n1 BN rppd w=1u l=1.055u  $ unit 1 of 7
-XU2 n1 n2 BN rppd w=1u l=1.055u  $ unit 2
-XU3 n2 n3 BN rppd w=1u l=1.055u  $ unit 3
-XU4 n3 n4 BN rppd w=1u l=1.055u  $ unit 4
-XU5 n4 n5 BN rppd w=1u l=1.055u  $ unit 5
-XU6 n5 n6 BN rppd w=1u l=1.055u  $ unit 6
-XU7 n6 B BN rppd w=1u l=1.055u  $ unit 7
+XU1 A n1 BN rppd w=1u l=1.055u  $ unit 1 of 17
+XU2 n1 n2 BN rppd w=1u l=1.055u  $ unit 2 of 17
+XU3 n2 n3 BN rppd w=1u l=1.055u  $ unit 3 of 17
+XU4 n3 n4 BN rppd w=1u l=1.055u  $ unit 4 of 17
+XU5 n4 n5 BN rppd w=1u l=1.055u  $ unit 5 of 17
+XU6 n5 n6 BN rppd w=1u l=1.055u  $ unit 6 of 17
+XU7 n6 n7 BN rppd w=1u l=1.055u  $ unit 7 of 17
+XU8 n7 n8 BN rppd w=1u l=1.055u  $ unit 8 of 17
+XU9 n8 n9 BN rppd w=1u l=1.055u  $ unit 9 of 17
+XU10 n9 n10 BN rppd w=1u l=1.055u  $ unit 10 of 17
+XU11 n10 n11 BN rppd w=1u l=1.055u  $ unit 11 of 17
+XU12 n11 n12 BN rppd w=1u l=1.055u  $ unit 12 of 17
+XU13 n12 n13 BN rppd w=1u l=1.055u  $ unit 13 of 17
+XU14 n13 n14 BN rppd w=1u l=1.055u  $ unit 14 of 17
+XU15 n14 n15 BN rppd w=1u l=1.055u  $ unit 15 of 17
+XU16 n15 n16 BN rppd w=1u l=1.055u  $ unit 16 of 17
+XU17 n16 B BN rppd w=1u l=1.055u  $ unit 17 of 17
 .ends albanc_r2

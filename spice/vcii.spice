@@ -23,19 +23,19 @@
 * length of X's PMOS source MP3, the device that dominates Cx, Rx and X's offset. X1 keeps the unit
 * (compliance, offset, Rx); X2 may take a smaller finger of the same W/L for Cx2 <= 30 fF, at the cost
 * of a current offset that reaches the line multiplied by K. Both use the unit in the first cut.
-.subckt albanc_vcii Y X Z PB PBC VBY VBX VDD VSS xwp=8.5u xlp=2u
+.subckt albanc_vcii Y X Z PB PBC VBY VBX VDD VSS ny=4 nz=8 wz5=2.5u wz6=3u xwp=8.5u xlp=2u
 * loop break: sensor, gate of XMN2
 * loop break: buffer, gate of XMN6
-* -- Y sensor, 40 uA --
-XMP1 B1 PB VDD VDD sg13_lv_pmos w=8.5u l=2u m=4  $ four PMOS units (10 uA each at L = 2 um): the sensor's 40 uA; Ry fell from 140 to 105 Ohm going from 30 to 40 uA
-XMP1C B PBC B1 VDD sg13_lv_pmos w=10u l=0.5u m=4  $ cascode units (one per unit under it, as the bias block sets PBC): raises node B's resistance, the FVF loop gain gm2*R_B; short L keeps B's capacitance low
-XMN1 B VBY Y VSS sg13_lv_nmos w=2u l=0.5u m=4  $ common gate at VBY, the VBY reference unit (w=2u l=0.5u, 10 uA a finger): short L for a fast sensor (with MN1, MN2, MN3 at L = 1 um the canceller's delay was 2.8 ns at tt, at 0.5 um 2.0 ns; delay bench); Ry ~ 1/(gm1*ro1*gm2)
-XMN2 Y B VSS VSS sg13_lv_nmos w=0.75u l=0.5u m=4  $ the shunt that sinks Y's current: W/L = 1.5 a finger puts B 0.15-0.2 V above Y, so MN1 stays saturated at fast_hot; short L keeps node B's capacitance, the sensor's delay, low
-XMN3 XC B VSS VSS sg13_lv_nmos w=0.75u l=0.5u m=4  $ a copy of MN2: beta = 1 nominal and X's 40 uA bias
-XMN3C X VBX XC VSS sg13_lv_nmos w=2u l=0.5u m=4  $ a copy of MN1 on VBX (VBY's level, its own filtered line): holds MN3's drain at Y's level and cascodes X (Rx)
-XMP3 X PB VDD VDD sg13_lv_pmos w={xwp} l={xlp} m=4  $ four PMOS units: X's 40 uA class-A bias (linear +-35 uA); long L and low gm/ID for noise and Rx
-* -- Z buffer, 80 uA --
-XMP5 A PB VDD VDD sg13_lv_pmos w=8.5u l=2u m=8  $ eight PMOS units: 80 uA, the most that Z sources (Z2 drives R2 with up to +-25 uA)
-XMN5 A X Z VSS sg13_lv_nmos w=10u l=0.25u ng=4  $ four 2.5 um fingers, as the VR replica copies one; follower input: short L for speed; W/L = 40 keeps VGS low (Z = X - 0.47 V) and its gate load small
-XMN6 Z A VSS VSS sg13_lv_nmos w=2.5u l=0.5u ng=4  $ FVF shunt: W/L = 5 raises VGS6, i.e. node A, so MN5 keeps VDS >= 0.15 V at fast_hot (W/L = 40 left it in triode: alpha fell to 0.47, codes bench 0.97 pF at code 4); Rz ~ 1/(gm5*gm6*rA), 141 Ohm at tt
+* -- Y sensor and X copy: ny units of 10 uA each --
+XMP1 B1 PB VDD VDD sg13_lv_pmos w=8.5u l=2u m={ny}  $ PMOS units (10 uA each, L = 2 um): the sensor's bias
+XMP1C B PBC B1 VDD sg13_lv_pmos w=10u l=0.5u m={ny}  $ cascode units: raise node B's resistance, the FVF loop gain gm2*R_B
+XMN1 B VBY Y VSS sg13_lv_nmos w=8u l=0.5u m={ny}  $ common gate at VBY, the VBY reference unit (10 uA a unit): Y = VBY - VGS = V(ny) of the bias
+XMN2 Y B VSS VSS sg13_lv_nmos w=1.5u l=0.13u m={ny}  $ shunt: L = 0.13 um for its high VT (0.36-0.50 V against 0.19-0.35 at 0.5 um), so B = VGS(MN2) clears Y + VDS,sat(MN1) while MN2 itself stays saturated at Y (design review R13)
+XMN3 XC B VSS VSS sg13_lv_nmos w=1.5u l=0.13u m={ny}  $ a copy of MN2: beta = 1 nominal and X's bias
+XMN3C X VBX XC VSS sg13_lv_nmos w=8u l=0.5u m={ny}  $ a copy of MN1 on VBX: holds MN3's drain at Y's level and cascodes X (Rx)
+XMP3 X PB VDD VDD sg13_lv_pmos w={xwp} l={xlp} m={ny}  $ PMOS units: X's class-A bias, equal to the sensor's; long L and low gm/ID for noise and Rx
+* -- Z buffer: nz units of 10 uA --
+XMP5 A PB VDD VDD sg13_lv_pmos w=8.5u l=2u m={nz}  $ PMOS units: the buffer's current
+XMN5 A X Z VSS sg13_lv_nmos w={wz5} l=0.25u m={nz/2}  $ follower input, one 2.5 um device per 20 uA: short L for speed; W/L = 10 a device keeps VGS low
+XMN6 Z A VSS VSS sg13_lv_nmos w={wz6} l=0.13u m={nz/2}  $ FVF shunt: L = 0.13 um for its high VT, so node A = VGS(MN6) clears Z + VDS,sat(MN5) while MN6 stays saturated at Z (design review R13)
 .ends albanc_vcii

@@ -2,10 +2,11 @@ blk_vr: the VR buffer (albanc_vr) under its real load in GCM-2
 * Architecture, blocks table (albanc_vr) and the design review's finding R6: VR is R1's return
 * and sits in the signal path. The arrangement of the core: two albanc_vcii, VCII #1's X on a line
 * held at 0.75 V through 10 kOhm with 4 pF; R2 = 15 rppd units from Z2 to Y1; R1 = 15 rppd units
-* from X2 to VR; C1 = 2 pF cap_cmim from Z1 to Y2; VR from albanc_vr; biases from albanc_bias fed
+* from X2 to VR; C1 = 4 pF cap_cmim from Z1 to Y2 (the VCIIs with the core's instance parameters); VR from albanc_vr
+* (its level servo on this bench's own Y1 and Z2); biases from albanc_bias fed
 * by an ideal 10 uA reference (bench side). The VR block has its own supply, read for its current.
-* rppd unit: w = 1 um, l = 1.055 um (the R1 bank's unit), body on VSS. R2 here is 15 units as first
-* planned; the core now uses 7.5 (2.56 kOhm), which doubles iy1 for the same dz2y1.
+* rppd unit: w = 1 um, l = 1.055 um (the R1 bank's unit), body on VSS. R2 here is 15 units; the
+* second cut's core uses 17.
 * Figures:
 *   vr             V(VR) at the operating point (V)
 *   dz2y1_mv       V(Z2) - V(Y1) (mV): the DC error that R2 turns into a current into Y1
@@ -34,9 +35,9 @@ Vpix pix 0 0.75
 Rs pix line 10k
 Cline line 0 4p
 
-XV1 y1 line z1 pb pbc vby vbx vdd 0 albanc_vcii
-XV2 y2 x2 z2 pb pbc vby vbx vdd 0 albanc_vcii
-XC1 y2 z1 cap_cmim w=36.5u l=36.5u
+XV1 y1 line z1 pb pbc vby vbx vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u
+XV2 y2 x2 z2 pb pbc vby vbx vdd 0 albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u
+XC1 y2 z1 cap_cmim w=51.6u l=51.6u
 * R2: 15 units, Z2 to Y1, through a 0 V source that reads its current
 XRR2_1 z2 r2_1 0 rppd w=1u l=1.055u
 XRR2_2 r2_1 r2_2 0 rppd w=1u l=1.055u
@@ -71,7 +72,7 @@ XRR1_13 r1_12 r1_13 0 rppd w=1u l=1.055u
 XRR1_14 r1_13 r1_14 0 rppd w=1u l=1.055u
 XRR1_15 r1_14 vr 0 rppd w=1u l=1.055u
 
-XVR vr pb pbc nb nbc vby vddr 0 albanc_vr
+XVR vr y1 z2 pb nb vddr 0 albanc_vr
 
 * test current into VR: AC 1 A for Rout and noise; +20 uA from 2 us to 3 us, -20 uA from 4 us to 5 us
 Iinj 0 vr dc 0 ac 1 pwl(0 0 2u 0 2.001u 20u 3u 20u 3.001u 0 4u 0 4.001u -20u 5u -20u 5.001u 0)

@@ -1,0 +1,659 @@
+#!/usr/bin/env python3
+"""Records too long for CI: PVT corners with mismatch (make corners) and the mode runs (make modes).
+
+    python3 bench/records.py corners [--jobs 2] [--full] [--samples 30]   -> runs/corners.md
+    python3 bench/records.py modes [--jobs 2]                              -> runs/modes.md
+
+Every simulation goes through `signoff sim`, which supplies the kit's corner models, the cells and the
+seeds; this script only chooses the points, reads each run's printed figures (`name = number` in the
+run folder's run.log and post.log) and judges them against the rows of signoff/albanc.toml and of the
+locked file it includes. Work folders are under build/records/ (emptied by signoff on each call).
+
+corners (design review R2, R10): the benches codes, bw and peak at every MOS corner (tt ss ff sf fs)
+crossed with rppd and MIM each at both ends (bcs, wcs), at -20 and 85 C and at 1.08 and 1.32 V: 80
+points, and the typical corner beside them. The locked file names five corners only, so the 80 points
+are corners of a configuration generated here, build/records/corners.toml, which includes
+signoff/albanc.toml and adds them (checked with `signoff validate`). thd and noise run at each MOS
+corner's worst points, chosen from the codes run (see WORST below); --full runs them at all 80.
+Mismatch: 30 fixed-seed samples (signoff's seeds 1..30) at the locked corners slow_cold and slow_hot,
+of peak and of startup (its DC current out of X1, idc_x1_ua, or shift_100k_mv where the startup
+bench does not print it yet).
+
+modes (design review R3, R4, R12): the mode decks of bench/modes/ at the five locked corners; each
+prints its figures and outcome_pass.
+
+Exit status: 0 when every run ran and gave its figures, whatever they are (a missed row is recorded,
+not fatal); 1 when a run failed, a figure that a row or the record needs is missing, or signoff could
+not be run; the record is still written, with those runs listed as failures. 2 on a usage error.
+"""
+import argparse
+import datetime
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/albanc.toml"
+WORK = Path("build/records")
+SIGNOFF = shutil.which("signoff") or "signoff"
+
+MOS = ["tt", "ss", "ff", "sf", "fs"]
+ENDS = ["bcs", "wcs"]  # rppd 234 / 286 Ohm/sq; cap_cmim -10% / +10% (kit notes, corners)
+TEMPS = [-20, 85]
+SUPPLIES = [1.08, 1.32]
+LOCKED = ["tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
+MC_CORNERS = ["slow_cold", "slow_hot"]
+
+# Figures shown in each bench's table (every figure that a row judges is added to these).
+SHOWN = {
+    "codes": [f"code{n}_pf" for n in range(8)] + ["worst_err_pct", "min_step_pf", "max_step_pf"],
+    "bw": ["bw_bare_mhz", "bw_code6_mhz", "ratio_code6", "bw_code7_mhz", "ratio_code7"],
+    "peak": ["top_10k_db", "top_100k_db", "mid_2k_db"],
+    "thd": ["line_vpp_mv", "line_db", "h2_dbc", "h3_dbc"],
+    "noise": ["line_uv", "added_uv"],
+    "startup": ["idd_ma", "settle_us", "settle_100k_us", "shift_10k_mv", "shift_100k_mv"],
+    "mode_shortline": ["top_10k_db", "top_100k_db", "lead_10k_deg", "lead_100k_deg", "ratio_10k", "peak_ok",
+                       "kick_peak_mv", "amp_200n_uv", "amp_2u_uv", "tail_uv", "decay_ratio", "kick_pass",
+                       "outcome_pass"],
+}
+WORST = """For each MOS corner, thd runs at 1.08 V (the least headroom: the review of the first cut traced
+the THD miss to X1's PMOS source at the top of the swing) at both -20 and 85 C, and noise at 1.08 V and
+85 C (the least gm and the most thermal noise, as the locked noise row's slow_hot); each at the rppd
+and MIM pair that gives the highest code-4 cancellation (codes bench, code4_pf) at that supply and
+temperature, the most loop gain and the most of VCII #2's noise reaching the line. Both benches run at
+the union of these points, so noise is shown at the cold points as well."""
+
+# Mode runs: bench, title, review finding, and the words that state how the outcome is judged.
+MODES = [
+    ("mode_code", "Code change 0 to 7 to 4 on a driven line", "R12",
+     "pass when each change recovers to 1 mV of its settled value within its 10 us window and the "
+     "window's last 1 us holds within 1 mV peak to peak (no oscillation)"),
+    ("mode_noibias", "IBIAS = 0: power-up with no reference current", "R12",
+     "pass when, with 10 kOhm and with 100 kOhm, the line's mean over the last 5 us of 60 us is within "
+     "5 mV of the pixel's 0.75 V and within 1 mV peak to peak: no latch, the line stays the pixel's"),
+    ("mode_shortline", "A 3.5 pF line at top code 7", "R12",
+     "pass when peaking is at most 1 dB with 10 kOhm and with 100 kOhm and a 2 uA, 1 ns kick at "
+     "100 kOhm decays; expected to fail where the cancelled capacitance nears 3.5 pF: a fail documents "
+     "the limit (the least line per code is in the next table)"),
+    ("mode_leastline", "The least line per code", "R12",
+     "documents, no limit: the least line (bisection to 0.05 pF) with at most 1 dB of peaking at "
+     "10 kOhm and 100 kOhm and no phase lead over 5 degrees (a right-half-plane pole); fails only when "
+     "the search leaves its 0.5 to 8 pF range"),
+    ("mode_steps", "Pixel steps of 100 (reference), 160 and 300 mV at code 6, both polarities", "R4",
+     "pass (per step) when every edge settles to 1% within 2 us at a ratio of at least 2 over the "
+     "bare line (the function_settle row's limit); peak_ix1 is the largest change of the current out "
+     "of the IP's LINE port (X1's, with under 50 fF of follower gate and wire)"),
+    ("mode_kick", "A 2 uA, 1 ns current kick into LINE at top code, 100 kOhm", "R3",
+     "pass when the amplitude about the settled line around 2 us after the kick, and over the run's "
+     "last 200 ns, is at most a tenth of that around 200 ns (or under 1 uV); slow_hot is the corner "
+     "the review names, the others are shown too"),
+]
+DOCUMENTS = {"mode_shortline", "mode_leastline"}  # a fail here documents a limit (still listed)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$",
+                    re.IGNORECASE)
+SUMMARY = re.compile(r"^(\S+) ([^:]+): (.*)$")
+
+
+def fail_usage(message):
+    print(f"records.py: {message}", file=sys.stderr)
+    sys.exit(2)
+
+
+# ---------------------------------------------------------------- configuration and rows
+
+def load_rows(config):
+    """Every [[spec]] row of `config` and the files it includes, as dicts; exits if one is unreadable."""
+    rows, seen, todo = [], set(), [config]
+    while todo:
+        name = todo.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        try:
+            data = tomllib.loads((ROOT / name).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            print(f"records.py: can't read {name}: {error}", file=sys.stderr)
+            sys.exit(1)
+        inc = data.get("include", [])
+        todo.extend([inc] if isinstance(inc, str) else inc)
+        for row in data.get("spec", []):
+            row = dict(row)
+            row["file"] = name
+            rows.append(row)
+    return rows
+
+
+def corner_name(mos, res, cap, temp, vdd):
+    return f"{mos}_res{res}_cap{cap}_{'m' if temp < 0 else ''}{abs(temp)}c_{str(vdd).replace('.', 'v')}"
+
+
+def pvt_points(mos_corners):
+    points = []
+    for mos in mos_corners:
+        for res in ENDS:
+            for cap in ENDS:
+                for temp in TEMPS:
+                    for vdd in SUPPLIES:
+                        points.append(dict(name=corner_name(mos, res, cap, temp, vdd), mos=mos, res=res,
+                                           cap=cap, temp=temp, vdd=vdd))
+    return points
+
+
+def write_corner_config(points):
+    """build/records/corners.toml: signoff/albanc.toml plus the 80 points as corners."""
+    lines = ["# Generated by bench/records.py corners: signoff/albanc.toml and the 80 PVT points of",
+             "# make corners as corners of their own (MOS x rppd x MIM x temperature x supply). Not for CI.",
+             f'include = "{CONFIG}"', ""]
+    for p in points:
+        lines += ["[[corner]]", f'name = "{p["name"]}"', f'process = "{p["mos"]}"', f"vdd = {p['vdd']}",
+                  f"temp = {p['temp']}", f'res = "{p["res"]}"', f'cap = "{p["cap"]}"', ""]
+    path = WORK / "corners.toml"
+    path.write_text("\n".join(lines))
+    check = subprocess.run([SIGNOFF, "validate", str(path)], cwd=ROOT, capture_output=True, text=True)
+    if check.returncode != 0:
+        print(check.stdout + check.stderr, file=sys.stderr)
+        print(f"records.py: signoff does not accept {path}", file=sys.stderr)
+        sys.exit(1)
+    return str(path)
+
+
+# ---------------------------------------------------------------- running and reading
+
+class Runs:
+    """Figures of every run of one `signoff sim` call, by (bench, folder), and the runs that failed."""
+
+    def __init__(self):
+        self.figures = {}  # (bench, folder) -> {name: value}
+        self.errors = []  # (bench, folder or corner, message)
+        self.seconds = 0.0
+        self.commands = []
+
+
+def signoff_sim(runs, config, benches, corners, out, jobs, samples=0):
+    """One `signoff sim` call; its runs' figures go into `runs`, its failures into runs.errors."""
+    command = [SIGNOFF, "sim", config, *benches, "--corner", ",".join(corners), "--samples", str(samples),
+               "-j", str(jobs), "--out", str(out)]
+    shown = ["signoff", "sim", config, *benches, "--corner", "<%d corners>" % len(corners)
+             if len(corners) > 6 else ",".join(corners), "--samples", str(samples), "-j", str(jobs),
+             "--out", str(out)]
+    runs.commands.append(" ".join(shown))
+    print("records.py: " + " ".join(shown), flush=True)
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    runs.seconds += time.monotonic() - start
+    (ROOT / out).mkdir(parents=True, exist_ok=True)
+    (ROOT / out / "records.stdout").write_text(result.stdout + result.stderr)
+    stated = {}
+    for line in result.stdout.splitlines():
+        match = SUMMARY.match(line)
+        if not match or match[1] not in benches:
+            continue
+        bench, where, text = match[1], match[2], match[3]
+        if not re.match(r"\s*\w+=", text):
+            runs.errors.append((bench, where, text.strip()))  # a run (or a sample) that failed
+            continue
+        if where.endswith(" mismatch"):
+            continue  # ranges over the samples; each sample's log is read below
+        stated[(bench, where)] = dict(re.findall(r"(\w+)=([^,\s]+)", text))
+    # signoff sim exits 1 when a row is missed (a record, not an error) and ends with "Not a sign-off";
+    # anything else, or a line saying that runs failed, is a run that did not run.
+    text = result.stdout + result.stderr
+    for line in text.splitlines():
+        if re.search(r"SIGNOFF ERROR|Traceback|runs failed|gave no value|exited with", line):
+            runs.errors.append(("signoff", "-", line.strip()))
+    if result.returncode not in (0, 1) or "Not a sign-off" not in result.stdout:
+        runs.errors.append(("signoff", "-", f"signoff sim exited {result.returncode} without its closing "
+                            f"line; see {out}/records.stdout"))
+    for bench in benches:
+        for corner in corners:
+            folders = [corner] + [f"{corner}_sample_{k}" for k in range(1, samples + 1)]
+            for folder in folders:
+                path = ROOT / out / "spec" / bench / folder
+                found = {}
+                for log in ("run.log", "post.log"):
+                    if (path / log).exists():
+                        for line in (path / log).read_text(errors="replace").splitlines():
+                            match = FIGURE.match(line)
+                            if match:
+                                found[match[1]] = float(match[2])
+                if not found:
+                    if not any(e[0] == bench and e[1] == folder for e in runs.errors):
+                        runs.errors.append((bench, folder, f"no figures in {path.relative_to(ROOT)}"))
+                    continue
+                bad = [n for n, v in found.items() if not math.isfinite(v)]
+                if bad:
+                    runs.errors.append((bench, folder, "not a number: " + ", ".join(bad)))
+                # The figures that signoff's summary shows must be the ones read here.
+                for name, text in stated.get((bench, folder), {}).items():
+                    try:
+                        value = float(text)
+                    except ValueError:
+                        continue
+                    if name not in found or not math.isclose(found[name], value, rel_tol=1e-3, abs_tol=1e-9):
+                        runs.errors.append((bench, folder, f"{name}: signoff printed {text}, the log holds "
+                                            f"{found.get(name)}"))
+                runs.figures[(bench, folder)] = found
+
+
+# ---------------------------------------------------------------- judging
+
+def judge(rows, bench, name, value, corner, sample):
+    """(state, row names) for one figure at one point.
+
+    A nominal run is judged by the rows without samples; a mismatch sample by every row of its figure
+    (signoff judges samples at the corners of a row with samples, typical when it names none).
+    state: 'miss' a row missed where it binds; 'offmc' a sample off those corners beyond the row's
+    limit; 'beyond' a row that binds at other corners only (or a stretch row) beyond its limit;
+    'met'; '' when no row judges the figure."""
+    states, names = [], []
+    for row in rows:
+        if row.get("figure") != f"{bench}.{name}" or ("samples" in row and not sample):
+            continue
+        low, high = row.get("min"), row.get("max")
+        ok = (low is None or value >= low) and (high is None or value <= high)
+        if "samples" in row:
+            scoped = corner in row.get("corners", ["tt"])
+        else:
+            scoped = "corners" not in row or corner in row["corners"]
+            if sample:
+                scoped = False
+        names.append(row["name"])
+        if ok:
+            states.append("met")
+        elif row.get("stretch"):
+            states.append("beyond")
+        elif scoped:
+            states.append("miss")
+        elif sample:
+            states.append("offmc")
+        else:
+            states.append("beyond")
+    for state in ("miss", "offmc", "beyond", "met"):
+        if state in states:
+            return state, names
+    return "", names
+
+
+def limit_text(rows, bench, name):
+    parts = []
+    for row in rows:
+        if row.get("figure") != f"{bench}.{name}":
+            continue
+        bound = " and ".join(b for b in (f"≥ {row['min']}" if "min" in row else "",
+                                         f"≤ {row['max']}" if "max" in row else "") if b)
+        if "samples" in row:
+            scope = f"{row['samples']} samples at {', '.join(row.get('corners', ['tt']))}"
+        else:
+            scope = f"at {', '.join(row['corners'])} only" if "corners" in row else "every corner"
+        scope = ("stretch, " if row.get("stretch") else "") + scope
+        parts.append(f"{row['name']} {bound} {row.get('unit', '')} ({scope}; {row['file']})".replace("  ", " "))
+    return "; ".join(parts)
+
+
+def fmt(value):
+    if value is None:
+        return "—"
+    if value == 0:
+        return "0"
+    mag = abs(value)
+    if float(value).is_integer() and mag < 1e6:
+        return str(int(value))
+    for bound, digits in ((1000, 0), (100, 1), (10, 2), (1, 3), (0.001, 4)):
+        if mag >= bound:
+            return f"{value:.{digits}f}"
+    return f"{value:.2e}"
+
+
+MARK = {"miss": " ✗", "beyond": " ◦", "offmc": " ✗", "met": "", "": ""}
+
+
+def shown_figures(rows, bench, runs_of_bench):
+    names = list(SHOWN.get(bench, []))
+    for row in rows:
+        fig = row.get("figure", "")
+        if fig.startswith(bench + ".") and fig.split(".", 1)[1] not in names:
+            names.append(fig.split(".", 1)[1])
+    if not names:  # a bench with no list: every figure it printed, in order
+        for figures in runs_of_bench:
+            for name in figures:
+                if name not in names:
+                    names.append(name)
+    return names
+
+
+class Record:
+    def __init__(self, rows):
+        self.rows = rows
+        self.lines = []
+        self.failures = []  # (kind, text)
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def table(self, bench, points, runs, header_cols, cells, required=(), limits=True):
+        """A table of `bench` over `points` (dicts with name, folder, corner and the header columns)."""
+        figs = [runs.figures.get((bench, p["folder"])) for p in points]
+        names = shown_figures(self.rows, bench, [f for f in figs if f])
+        self.add("| " + " | ".join(header_cols + names) + " |",
+                 "|" + "---|" * (len(header_cols) + len(names)))
+        for point, figures in zip(points, figs):
+            row = cells(point)
+            if figures is None:
+                self.add("| " + " | ".join(row + ["did not run"] + [""] * (len(names) - 1)) + " |")
+                continue
+            for name in names:
+                value = figures.get(name)
+                if value is None:
+                    row.append("—")
+                    if name in required or any(r.get("figure") == f"{bench}.{name}" and (
+                            "corners" not in r or point["corner"] in r["corners"]) for r in self.rows):
+                        self.failures.append(("missing", f"{bench} {point['label']}: no {name}"))
+                    continue
+                state, rownames = judge(self.rows, bench, name, value, point["corner"], point.get("is_sample", False))
+                row.append(fmt(value) + MARK[state])
+                if state in ("miss", "offmc", "beyond"):
+                    self.failures.append((state, f"{bench}.{name} = {fmt(value)} at {point['label']} "
+                                          f"({', '.join(rownames)}: {limit_text(self.rows, bench, name)})"))
+            self.add("| " + " | ".join(row) + " |")
+        shown = [f"`{n}`: {limit_text(self.rows, bench, n)}" for n in names if limit_text(self.rows, bench, n)]
+        if limits and shown:
+            self.add("", "Limits: " + "; ".join(shown) + ".")
+        self.add("")
+
+    def failure_list(self, errors):
+        self.add("## Failures", "")
+        groups = [("miss", "Binding rows missed at their corners"),
+                  ("offmc", "Mismatch samples off the typical corner beyond the row's limit (the locked rows "
+                            "bind samples at typical; this is the review's R10 record)"),
+                  ("missing", "Figures missing"),
+                  ("beyond", "Beyond the limit of a row that binds elsewhere only (tt-only rows at other "
+                             "corners, stretch rows): shown, not a miss of that row")]
+        if errors:
+            self.add("Runs that did not run or gave no figures (each is a failure of this record):", "")
+            self.add(*[f"- {bench} {where}: {text}" for bench, where, text in errors], "")
+        total = len(errors)
+        for kind, title in groups:
+            items = [text for k, text in self.failures if k == kind]
+            if kind != "beyond":
+                total += len(items)
+            self.add(f"{title}: {len(items) or 'none'}", "")
+            if items:
+                self.add(*[f"- {text}" for text in items], "")
+        return total
+
+
+def header(kind, command, seconds, commands):
+    now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+    except OSError:
+        head, dirty = "unknown", ""
+    tree = f"commit {head}" + (" with uncommitted changes in the tree" if dirty else "")
+    return [f"*Generated by `{command}` (`make {kind}`) on {now}: do not edit by hand; rerun the target.*", "",
+            f"Source: {tree}. Netlist: **schematic** (kit models through `signoff sim`, junction areas and "
+            f"estimated wire loads, no layout). Simulation time {seconds / 60:.1f} min. Calls:", "",
+            *[f"    {c}" for c in commands], ""]
+
+
+# ---------------------------------------------------------------- make corners
+
+def corners(args):
+    rows = load_rows(CONFIG)
+    (ROOT / WORK).mkdir(parents=True, exist_ok=True)
+    points = pvt_points(args.mos)
+    config = write_corner_config(points)
+    runs = Runs()
+    # 1. codes, bw, peak at the 80 points and at tt.
+    signoff_sim(runs, config, ["codes", "bw", "peak"], ["tt"] + [p["name"] for p in points],
+                WORK / "corners" / "pvt", args.jobs)
+    # 2. thd and noise at each MOS corner's worst points (or everywhere with --full).
+    chosen, why = [], {}
+    for mos in args.mos:
+        for temp, vdd in ([(-20, 1.08), (85, 1.08)]):
+            cands = [p for p in points if p["mos"] == mos and p["temp"] == temp and p["vdd"] == vdd]
+            scored = [(runs.figures.get(("codes", p["name"]), {}).get("code4_pf"), p) for p in cands]
+            scored = [(c, p) for c, p in scored if c is not None]
+            if scored:
+                best = max(scored, key=lambda s: s[0])
+                pick, reason = best[1], f"highest code4_pf, {best[0]:.3f} pF"
+            else:
+                pick = next(p for p in cands if p["res"] == "wcs" and p["cap"] == "wcs")
+                reason = "codes gave no code4_pf here: rppd and MIM high (wcs) taken"
+                runs.errors.append(("codes", f"{mos} {temp} C {vdd} V", "no code4_pf to choose the worst point"))
+            chosen.append(pick)
+            why[pick["name"]] = reason
+    extra = points if args.full else chosen
+    signoff_sim(runs, config, ["thd", "noise"], [p["name"] for p in extra], WORK / "corners" / "worst", args.jobs)
+    # 3. Mismatch at slow_cold and slow_hot.
+    signoff_sim(runs, CONFIG, ["peak", "startup"], MC_CORNERS, WORK / "corners" / "mc", args.jobs,
+                samples=args.samples)
+    have_idc = any("idc_x1_ua" in f for (b, _), f in runs.figures.items() if b == "startup")
+    dc_name = "idc_x1_ua" if have_idc else "shift_100k_mv"
+
+    rec = Record(rows)
+    rec.add("# Corners and mismatch (schematic)", "",
+            "PVT: every MOS corner (tt ss ff sf fs) × rppd (bcs 234, wcs 286 Ω/sq) × MIM (bcs −10%, wcs "
+            "+10%) × −20 and 85 °C × 1.08 and 1.32 V: 80 points, as corners of a configuration that this "
+            "script generates (build/records/corners.toml, which includes signoff/albanc.toml), with the "
+            "typical corner first (1.2 V, 27 °C). The bench line stays 4 pF of metal at every point. "
+            "Marks: ✗ a row missed where it binds (or a mismatch sample beyond its row's limit); ◦ beyond "
+            "the limit of a row that binds elsewhere only (a tt-only or stretch row): shown, not a miss; "
+            "— no figure.", "")
+
+    def pvt_point(p):
+        return dict(p, folder=p["name"], corner=p["name"],
+                    label=f"{p['mos']}, rppd {p['res']}, MIM {p['cap']}, {p['temp']} °C, {p['vdd']} V")
+
+    tt_point = dict(name="tt", folder="tt", corner="tt", mos="tt", res="typ", cap="typ", temp=27, vdd=1.2,
+                    label="tt (1.2 V, 27 °C, typical passives)")
+    cols = ["MOS", "rppd", "MIM", "T °C", "VDD"]
+
+    def cells(p):
+        return [p["mos"], p["res"], p["cap"], str(p["temp"]), str(p["vdd"])]
+
+    all_points = [tt_point] + [pvt_point(p) for p in points]
+    for bench, title in (("codes", "codes: cancelled capacitance at 1 MHz, every code (pF)"),
+                         ("bw", "bw: −3 dB bandwidth, codes 6 and 7, 10 kΩ, over the bare line"),
+                         ("peak", "peak: peaking, top code at 10 kΩ and 100 kΩ, mid code at 2 kΩ (dB)")):
+        rec.add(f"## {title}", "")
+        rec.add(*summary_lines(rows, bench, all_points, runs), "")
+        rec.table(bench, all_points, runs, cols, cells)
+    rec.add("## thd and noise at the worst points", "", WORST, "")
+    rec.add("Points chosen: " + "; ".join(f"{pvt_point(p)['label']} ({why[p['name']]})" for p in chosen)
+            + ("; with --full every point runs." if args.full else "."), "")
+    for bench in ("thd", "noise"):
+        rec.add(f"### {bench}", "")
+        rec.table(bench, [pvt_point(p) for p in extra], runs, cols, cells)
+    rec.add("## Mismatch: 30 fixed-seed samples at slow_cold and slow_hot", "",
+            f"Samples 1 to {args.samples} (signoff's seeds), the locked corners slow_cold (ss, 1.08 V, −20 °C, "
+            "rppd and MIM wcs) and slow_hot (ss, 1.08 V, 85 °C, wcs), the nominal run first. The DC current "
+            "out of X1 is " + ("the startup bench's idc_x1_ua (100 kΩ)." if have_idc else
+                               "not printed by the startup bench yet: shift_100k_mv (the line's DC shift "
+                               "at 100 kΩ, about −100 kΩ times that current) stands in for it."), "")
+    for bench in ("peak", "startup"):
+        rec.add(f"### {bench}", "")
+        for corner in MC_CORNERS:
+            pts = [dict(folder=corner, corner=corner, label=f"{corner} nominal", sample="nominal")]
+            pts += [dict(folder=f"{corner}_sample_{k}", corner=corner, label=f"{corner} sample {k}",
+                         sample=str(k), is_sample=True) for k in range(1, args.samples + 1)]
+            rec.add(f"{corner}:", "")
+            rec.add(*mc_summary(rows, bench, pts, runs, dc_name if bench == "startup" else None), "")
+            rec.table(bench, pts, runs, ["sample"], lambda p: [p["sample"]],
+                      required=(dc_name,) if bench == "startup" else (), limits=corner == MC_CORNERS[-1])
+    total = rec.failure_list(runs.errors)
+    partial = args.mos != MOS
+    command = ("python3 bench/records.py corners" + (" --full" if args.full else "")
+               + f" --jobs {args.jobs} --samples {args.samples}"
+               + (f" --mos {','.join(args.mos)}" if partial else ""))
+    top = header("corners", command, runs.seconds, runs.commands) + [
+        f"**Outcome:** {total} failures (binding rows missed, mismatch samples beyond their row's limit, "
+        "missing figures, runs that did not run); the list is at the end."
+        + (f" **Partial record: MOS corners {', '.join(args.mos)} only, {len(points)} points.**"
+           if partial else ""), ""]
+    target = args.to or "runs/corners.md"
+    (ROOT / target).write_text("\n".join(top + rec.lines) + "\n")
+    print(f"records.py: wrote {target} ({total} failures; {runs.seconds / 60:.1f} min of simulation)")
+    if runs.errors:
+        print(f"records.py: {len(runs.errors)} runs did not run or gave no figures:", file=sys.stderr)
+        for e in runs.errors:
+            print("  " + " ".join(e), file=sys.stderr)
+        return 1
+    return 0
+
+
+def summary_lines(rows, bench, points, runs):
+    """Least and greatest of each judged figure over the points, with where."""
+    out = []
+    names = shown_figures(rows, bench, [])
+    for name in names:
+        vals = [(runs.figures[(bench, p["folder"])][name], p["label"]) for p in points
+                if name in runs.figures.get((bench, p["folder"]), {})]
+        if not vals or not limit_text(rows, bench, name):
+            continue
+        lo, hi = min(vals), max(vals)
+        out.append(f"- `{name}`: {fmt(lo[0])} ({lo[1]}) to {fmt(hi[0])} ({hi[1]}) over {len(vals)} points")
+    return out
+
+
+def mc_summary(rows, bench, points, runs, dc_name):
+    out = []
+    names = [n for n in shown_figures(rows, bench, []) if limit_text(rows, bench, n) or n == dc_name]
+    for name in names:
+        vals = [runs.figures[(bench, p["folder"])][name] for p in points[1:]
+                if name in runs.figures.get((bench, p["folder"]), {})]
+        if len(vals) < 2:
+            continue
+        mean = sum(vals) / len(vals)
+        sigma = math.sqrt(sum((v - mean) ** 2 for v in vals) / (len(vals) - 1))
+        out.append(f"- `{name}`: {len(vals)} samples, {fmt(min(vals))} to {fmt(max(vals))}, mean {fmt(mean)}, "
+                   f"σ {fmt(sigma)}")
+    return out
+
+
+# ---------------------------------------------------------------- make modes
+
+def modes(args):
+    rows = load_rows(CONFIG)
+    (ROOT / WORK).mkdir(parents=True, exist_ok=True)
+    runs = Runs()
+    benches = [m[0] for m in MODES]
+    signoff_sim(runs, CONFIG, benches, LOCKED, WORK / "modes", args.jobs)
+    rec = Record(rows)
+    rec.add("# Mode runs of the design review (schematic)", "",
+            "Plain decks under bench/modes/, each driving the line from the pixel model (0.75 V, Rs, 1 ns "
+            "edges) with the follower into its sampling load (bench/fixture.spice), at the five locked "
+            "corners: tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, −20 °C, rppd and MIM wcs), slow_hot (ss, "
+            "1.08 V, 85 °C, wcs), fast_hot (ff, 1.32 V, 85 °C, bcs), fast_cold (ff, 1.32 V, −20 °C, wcs). "
+            "Each deck prints its figures and outcome_pass (1 pass, 0 fail).", "")
+    summary, failed = [], []
+    for bench, title, finding, rule in MODES:
+        rec.add(f"## {title} ({bench}, design review {finding})", "", f"Outcome rule: {rule}.", "")
+        states = []
+        for corner in LOCKED:
+            figures = runs.figures.get((bench, corner))
+            if figures is None:
+                states.append((corner, "did not run"))
+            elif bench == "mode_leastline":
+                bad = [n for n, v in figures.items() if n.startswith("least_code") and v in (0, 99)]
+                states.append((corner, "fail: search out of range " + ", ".join(bad) if bad else "documented"))
+            elif "outcome_pass" not in figures:
+                states.append((corner, "no outcome printed"))
+            elif figures["outcome_pass"] == 1:
+                states.append((corner, "pass"))
+            else:
+                states.append((corner, "documented limit (fail)" if bench in DOCUMENTS else "fail"))
+        pts = [dict(folder=c, corner=c, label=c) for c in LOCKED]
+        if bench == "mode_leastline":
+            rec.add("| corner | " + " | ".join(f"code {n}: pF (÷ code value)" for n in range(8)) + " |",
+                    "|---|" + "---|" * 8)
+            for corner in LOCKED:
+                f = runs.figures.get((bench, corner))
+                if f is None:
+                    rec.add(f"| {corner} | did not run |" + " |" * 7)
+                    continue
+                rec.add(f"| {corner} | " + " | ".join(
+                    f"{fmt(f.get(f'least_code{n}_pf'))} ({fmt(f.get(f'least_over_code{n}'))})" for n in range(8))
+                    + " |")
+            rec.add("")
+        elif bench == "mode_steps":
+            edges = [("pu", "up from 0.75"), ("pd", "back down"), ("nd", "down from 0.75"), ("nu", "back up")]
+            rec.add("| corner | step mV | " + " | ".join(f"{w}: ns (bare)" for _, w in edges)
+                    + " | ratio | overshoot % | peak_ix1 µA | pass |", "|---|---|" + "---|" * 8)
+            for corner in LOCKED:
+                f = runs.figures.get((bench, corner))
+                for mv in (100, 160, 300):
+                    if f is None:
+                        rec.add(f"| {corner} | {mv} | did not run |" + " |" * 7)
+                        continue
+                    rec.add(f"| {corner} | {mv} | " + " | ".join(
+                        f"{fmt(f.get(f't_{mv}_{e}_ns'))} ({fmt(f.get(f't_bare_{mv}_{e}_ns'))})" for e, _ in edges)
+                        + f" | {fmt(f.get(f'ratio_{mv}'))} | {fmt(f.get(f'overshoot_{mv}_pct'))} | "
+                        f"{fmt(f.get(f'peak_ix1_{mv}_ua'))} | {fmt(f.get(f'pass_{mv}'))} |")
+            rec.add("")
+        else:
+            rec.table(bench, pts, runs, ["corner"], lambda p: [p["corner"]], required=("outcome_pass",))
+        rec.add("Outcome: " + "; ".join(f"{c} {s}" for c, s in states) + ".", "")
+        for corner, state in states:
+            if state not in ("pass", "documented"):
+                failed.append(f"{bench} at {corner}: {state} ({title})")
+        bad = [c for c, s in states if s not in ("pass", "documented")]
+        if not bad:
+            verdict = "documented at every corner" if bench == "mode_leastline" else "pass at every corner"
+        elif bench in DOCUMENTS and all(s == "documented limit (fail)" for c, s in states if c in bad):
+            verdict = "documented limit: fails at " + ", ".join(bad)
+        else:
+            verdict = "**fail** at " + ", ".join(f"{c} ({s})" if s != "fail" else c for c, s in states if c in bad)
+        summary.append(f"| {title} | {finding} | {verdict} |")
+    rec.add("## Failures", "")
+    if runs.errors:
+        rec.add("Runs that did not run or gave no figures:", "",
+                *[f"- {b} {w}: {t}" for b, w, t in runs.errors], "")
+    rec.add(*([f"- {f}" for f in failed] or ["none"]), "")
+    top = header("modes", f"python3 bench/records.py modes --jobs {args.jobs}", runs.seconds, runs.commands)
+    title, body = rec.lines[:4], rec.lines[4:]
+    table = ["| mode | review | outcome |", "|---|---|---|", *summary, ""]
+    target = args.to or "runs/modes.md"
+    (ROOT / target).write_text("\n".join(top + title + table + body) + "\n")
+    print(f"records.py: wrote {target} ({len(failed)} mode runs not passed; "
+          f"{runs.seconds / 60:.1f} min of simulation)")
+    if runs.errors:
+        print(f"records.py: {len(runs.errors)} runs did not run or gave no figures:", file=sys.stderr)
+        for e in runs.errors:
+            print("  " + " ".join(e), file=sys.stderr)
+        return 1
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("record", choices=["corners", "modes"])
+    parser.add_argument("--jobs", "-j", type=int, default=2, help="parallel simulations (default 2)")
+    parser.add_argument("--full", action="store_true", help="corners: thd and noise at all 80 points")
+    parser.add_argument("--samples", type=int, default=30, help="corners: mismatch samples (default 30)")
+    parser.add_argument("--to", help="write the record here (default runs/corners.md or runs/modes.md)")
+    parser.add_argument("--mos", default=",".join(MOS),
+                        help="corners: only these MOS corners, with commas (default all five; a partial "
+                             "record says so)")
+    args = parser.parse_args()
+    if args.jobs < 1 or args.samples < 2:
+        fail_usage("--jobs must be at least 1 and --samples at least 2")
+    args.mos = [m for m in args.mos.split(",") if m]
+    if not args.mos or any(m not in MOS for m in args.mos):
+        fail_usage(f"--mos takes MOS corners among {', '.join(MOS)}")
+    if shutil.which(SIGNOFF) is None:
+        print("records.py: the signoff command is not on PATH", file=sys.stderr)
+        return 1
+    return corners(args) if args.record == "corners" else modes(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

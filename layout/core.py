@@ -1,0 +1,829 @@
+#!/usr/bin/env python3
+"""albanc_core drawn: both VCIIs, C1, R2, the R1 bank and Y2's damping resistor, on IHP SG13G2.
+
+    python3 layout/core.py [--out build/layout] [--png docs/layout.png]
+
+Reads spice/core.spice, spice/vcii.spice and spice/r1bank.spice (layout/netlist.py: every
+kind, w, l, ng, m and net comes from there), makes each distinct device with the kit's PCells
+(layout/pcells.py under $PYTHON_EXE), and places and wires them with gdstk into
+build/layout/albanc_core.gds, top cell albanc_core. No router or generator library: rows of
+devices, one routing channel under each row, hand-written paths.
+
+Floor plan, top to bottom (the ROWS table below): C1, then VCII #1 (sensor PMOS, sensor NMOS,
+Z buffer NMOS, Z buffer PMOS), VCII #2 in mirror order (so that the two VCIIs' matched rows face
+each other across the middle, and VCII #2's X2 rows sit over the resistors), the resistor rows
+(R1 and R2 units interleaved) and the R1 bank's switches. A row wider than ROW_MAX_W wraps; a
+matched cluster then wraps as pieces that are each common-centroid. Every port of the .subckt
+line comes out as a Metal4 trunk to the bottom edge, labelled there on Metal4 in the top cell.
+
+The schematic's wire-load estimates (cparasitic XCW_*) are not drawn: LVS refuses them as ideal
+elements, so core.py also writes build/layout/albanc_core.schematic.spice, the core's files less
+those lines, which signoff/core.toml compares the drawing with.
+
+Wiring, the same everywhere:
+- Metal1 stays in the devices: source and drain strips run down to a pad and a Via1 under the
+  active; gate fingers are joined by a GatPoly strap over the active, contacted at its left end;
+- Metal2 stubs run straight down from each pin into the channel under its row;
+- Metal3 tracks run along the channel, one per net, packed by the left-edge rule;
+- Metal4 trunks run up and down, one per net that leaves its row, joining its tracks;
+- C1 sits on Metal5 (bottom plate, Z1) and TopMetal1 (top plate, Y2C), reached by Via4 and
+  TopVia1 tabs at its lower edge, above the trunks of Z1 and Y2C.
+Wells and taps (kit notes): one NWell over each PMOS row and its ntap1 (on the PMOS bodies'
+net), ptap1 at the ends of every substrate row on the NMOS bodies' net, all joined by metal.
+"""
+import argparse
+import json
+import os
+import subprocess
+import sys
+
+import gdstk
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import kit  # noqa: E402
+import netlist  # noqa: E402
+from kit import LAYERS, rule, snap  # noqa: E402
+
+TOP = "albanc_core"
+SCHEMATIC = ["spice/core.spice", "spice/vcii.spice", "spice/r1bank.spice"]
+
+# ---- Dimensions (um, on the 5 nm grid) ----
+CUT1 = rule("V1_a")                       # Via1 and Via2..Via4 cuts (0.19)
+VIA_PAD = snap(CUT1 + 2 * rule("V1_c1"))  # square metal pad around a cut: end enclosure all round (0.29)
+STUB_W = rule("Mn_a")                     # Metal2 stub width (0.20)
+CONT = rule("Cnt_a")                      # contact (0.16)
+STRAP_H = snap(CONT + 2 * rule("Cnt_d"))  # GatPoly strap: a contact and its poly enclosure (0.30)
+STRAP_LAP = 0.05                          # strap overlaps the fingers' ends
+GATE_X = -0.38                            # gate contact centre, left of the active (its pad clears strip 0 by M1_b)
+GATE_CLEAR = 0.05                         # element outline past the gate pad
+STRIP_W = rule("M1_a")                    # source/drain strip extension, the PCell's strip width (0.16)
+STRIP_LAP = 0.10                          # the extension overlaps the strip inside the active
+SD_PITCH = rule("Cnt_a") + 2 * rule("Cnt_f")  # strip pitch less the gate length (0.38)
+RPPD_NEAR, RPPD_FAR = 0.25, 0.75          # rppd pins across the head (fraction of w): stubs 0.5 w apart
+SD_PAD_Y = -0.55                          # source/drain Via1 centre under the active (below the fingers' 0.18 end)
+ELEM_GAP = 0.70                           # between neighbouring elements' outlines in a row
+ROW_MAX_W = 62.0                          # a row wraps past this width (C1 is about 53 um wide)
+CHAN_TOP = 1.10                           # row baseline to the first track's centre
+TRACK_W = 0.30                            # Metal3 track, under the wide-metal width (Mn_e_w 0.39)
+TRACK_PITCH = 0.60                        # track width + Metal3 space (0.21) with margin
+TRACK_END = 0.20                          # a track runs past its outermost cut
+TRACK_MIN = 2 * TRACK_END + kit.snap_up(rule("Mn_d") / TRACK_W)  # least track length (Metal3 area, Mn.d)
+TRUNK_W = 0.30                            # Metal4 trunk
+TRUNK_PITCH = 0.70
+TRUNK_EDGE = 0.50                         # trunks keep this far inside the outline
+TRACK_SPACE_MARGIN = 0.10                 # tracks sharing a row of the channel: Metal3 space plus this
+ROW_GAP = 1.20                            # last track of a channel to the next row's outline
+TAP_W = 1.0                               # ntap1 1 um wide (NBL.a); ptap1 the same
+TAP_EVERY = 30.0                          # taps at most this far apart along a row (LU.a: 20 um to a tie)
+SPLIT_W = 22.0                            # a wider MOS is drawn as parallel pieces with taps between
+NWELL_MARGIN = 0.50                       # NWell past the PMOS actives and ntap1 (NW.c 0.31)
+NWELL_END = 0.20                          # NWell past the end elements' outlines (the ntap1 wells)
+C1_GAP = 4.0                              # top row's outline to C1's Metal5 edge (room for the tabs)
+C1_TAB = 3.0                              # plate tabs below C1's Metal5 edge
+BOTTOM_MARGIN = 1.0                       # last channel to the bottom edge, where the ports are
+PIN_L = 1.0                               # port pin (Metal4.pin) at the bottom end of its trunk
+C1_TAB_CORNER = 2.0                       # C1's tabs keep this far from its corners
+C1_TABS_APART = 4.0                       # least distance between the two tabs
+BOT_TAB_W = 1.0                           # bottom-plate (Metal5) tab
+TOP_TAB_W = 2.0                           # top-plate (TopMetal1) tab, over TM1_a
+TOP_TAB_LAP = 1.0                         # the top tab overlaps the top plate
+ISLAND_W, ISLAND_H = 1.4, 1.6             # Metal5 island under the top tab: TopVia1 over, Via4 under
+TAB_VIA_Y = 0.30                          # Via4 centre above the tabs' lower end
+TOPVIA_Y = 1.10                           # TopVia1 centre above the tabs' lower end
+
+# ---- Placement: clusters of units in rows (each a reason, as the netlist gives one per device) ----
+# A cluster is placed as one unit sequence. "pair": the two devices' units interdigitated in
+# common-centroid order (ABBA...), one dummy unit at each end on the row's rail. Names are the
+# devices of albanc_vcii (per VCII) or the core's paths. A device that no cluster names is
+# placed at the end of its owner's first row of its kind (and reported), so a new device slots in.
+VCII_CLUSTERS = {
+    "zbuf_p": [
+        ("XMP5",), "buffer sources: one row of equal units, dummies at the ends",
+    ],
+    "sensor_p": [
+        ("XMP1", "XMP3"), "sensor source and X source interdigitated: X's class-A bias copies the sensor's (X offset)",
+        ("XMP1C",), "sensor cascodes, beside the sources they sit on",
+    ],
+    "sensor_n": [
+        ("XMN2", "XMN3"), "shunt and its copy into X interdigitated: beta and X's offset",
+        ("XMN1", "XMN3C"), "common gate and X's cascode replica interdigitated: MN3's drain at Y's level",
+    ],
+    "zbuf_n": [
+        ("XMN5", "XMN6"), "follower and FVF shunt units interleaved: Z's level, V(Z) - V(Y) against the other VCII",
+    ],
+}
+# Rows top to bottom: (owner, group, kind). VCII #2 mirrors VCII #1 about the middle so that the
+# sensor and buffer rows of the two, which set V(Z2) - V(Y1), sit at equal distances from it, and
+# VCII #2's rows that hold X2 (buffer NMOS, sensor NMOS and PMOS) sit right over the resistor row
+# that X2 feeds (X2's node short).
+ROWS = [
+    ("XV1", "sensor_p", "p"), ("XV1", "sensor_n", "n"), ("XV1", "zbuf_n", "n"), ("XV1", "zbuf_p", "p"),
+    ("XV2", "zbuf_p", "p"), ("XV2", "zbuf_n", "n"), ("XV2", "sensor_n", "n"), ("XV2", "sensor_p", "p"),
+    ("", "strings", "n"),      # R1 and R2 units interleaved, R1's string from X2 (left) to VR
+    ("XB", "switch_p", "p"),   # the bank's PMOS switches in the netlist's order: 4dR, 2dR, dR (next to VR)
+    ("XB", "switch_n", "n"),   # their NMOS halves, in the same order under them
+]
+# The signal path's nodes (core.spice): the VCIIs' Y and Z, X2 and C1's top plate. Their tracks and
+# trunks keep an empty pitch on either side: X2's wire is the bank's tau1 (Cx2 <= 30 fF, wires
+# 5-7 fF in the schematic's estimate), Y2, Y2C and Z1 load C1's path, Y1 and Z2 R2's ends.
+QUIET = {"X2", "Y2", "Y2C", "Z1", "Z2", "Y1"}
+R1_OWNER = "XB"      # R1's units: the rppd of the bank
+R2_OWNER = "XR2"     # R2's units
+CORE_CLUSTERS = {
+    ("XV2", "sensor_n"): [("XRY2",), "Y2's damping resistor, next to VCII #2's sensor (Y2) and under C1's trunk"],
+}
+
+
+class LayoutError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------------------
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        ld = LAYERS[layer]
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 <= 0 or y1 - y0 <= 0:
+            raise LayoutError(f"empty {layer} rectangle at {x0},{y0}")
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ld[0], datatype=ld[1]))
+
+    def box(self, layer, cx, cy, w, h):
+        self.rect(layer, cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2)
+
+    def via(self, lower, upper, x, y):
+        """One cut between two metals with a square pad on each (end enclosure all round)."""
+        v = kit.VIAS[(lower, upper)]
+        a = kit.via_rules(v)[0]
+        pad = snap(a + 2 * kit.via_rules(v)[3])
+        self.box(v, x, y, a, a)
+        # Metal1 pads stand alone (gate contacts): tall enough for Metal1's least area (M1.d)
+        tall = 2 * kit.snap_up(max(pad, rule("M1_d") / pad) / 2) if lower == "Metal1" else pad
+        self.box(lower, x, y, pad, tall)
+        self.box(upper, x, y, pad, pad)
+
+    def label(self, layer, text, x, y):
+        ld = LAYERS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=ld[0], texttype=ld[1]))
+
+
+# ------------------------------------------------------------------------------------------
+# Device cells
+# ------------------------------------------------------------------------------------------
+def fmt_um(v):
+    return f"{v:.4f}".rstrip("0").rstrip(".") + "u"
+
+
+def cell_name(kind, w, l, ng):
+    s = f"{kind}_w{w:.3f}_l{l:.3f}".replace(".", "p")
+    return s + (f"_ng{ng}" if kind in ("nmos", "pmos") else "")
+
+
+def make_device_cells(devices, build):
+    """Runs the kit's PCells for every distinct device; returns {name: gdstk cell}."""
+    want = {}
+    for d in devices:
+        name = cell_name(d.kind, d.w, d.l, d.ng)
+        if d.kind in ("nmos", "pmos"):
+            params = {"w": fmt_um(d.w), "l": fmt_um(d.l), "ng": d.ng}
+        elif d.kind in ("rppd", "cmim"):
+            params = {"w": fmt_um(d.w), "l": fmt_um(d.l)}
+        else:
+            raise LayoutError(f"{d.path}: no PCell for kind {d.kind}")
+        want[name] = {"name": name, "pcell": d.kind, "params": params}
+    for tap in ("ntap1", "ptap1"):
+        want[tap] = {"name": tap, "pcell": tap, "params": {"w": fmt_um(TAP_W), "l": fmt_um(TAP_W)}}
+    lst = os.path.join(build, "devices.json")
+    gds = os.path.join(build, "devices.gds")
+    with open(lst, "w") as f:
+        json.dump(sorted(want.values(), key=lambda c: c["name"]), f, indent=1)
+    py = os.environ.get("PYTHON_EXE")
+    if not py:
+        raise LayoutError("PYTHON_EXE (the kit's KLayout Python) is not set")
+    r = subprocess.run([py, os.path.join(HERE, "pcells.py"), lst, gds])
+    if r.returncode != 0:
+        raise LayoutError("the kit's PCells failed (layout/pcells.py)")
+    lib = gdstk.read_gds(gds)
+    cells = {c.name: c for c in lib.cells}
+    missing = set(want) - set(cells)
+    if missing:
+        raise LayoutError(f"PCells missing from {gds}: {sorted(missing)}")
+    return cells
+
+
+def boxes(cell, layer):
+    ld = LAYERS[layer]
+    out = set()
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == ld:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            out.add((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return sorted(out)
+
+
+class Geometry:
+    """What the wiring needs of a device cell, read from the PCell's own shapes."""
+
+    def __init__(self, cell, kind):
+        self.cell, self.kind = cell, kind
+        (self.bx0, self.by0), (self.bx1, self.by1) = cell.bounding_box()
+        if kind in ("nmos", "pmos"):
+            act = max(boxes(cell, "Activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+            self.act = act
+            self.strips = sorted({(b[0] + b[2]) / 2 for b in boxes(cell, "Metal1")
+                                  if b[1] >= act[1] - 1e-6 and b[3] <= act[3] + 1e-6})
+            self.fingers = sorted({(b[0], b[2]) for b in boxes(cell, "GatPoly")})
+            self.finger_top = max(b[3] for b in boxes(cell, "GatPoly"))
+            if len(self.strips) != len(self.fingers) + 1:
+                raise LayoutError(f"{cell.name}: {len(self.strips)} strips for {len(self.fingers)} fingers")
+        elif kind == "rppd":
+            heads = boxes(cell, "Metal1")
+            if len(heads) != 2:
+                raise LayoutError(f"{cell.name}: rppd with {len(heads)} Metal1 heads")
+            self.heads = sorted(heads, key=lambda b: b[1])
+            self.body = boxes(cell, "PolyRes")[0]
+        elif kind in ("ntap1", "ptap1"):
+            m1 = boxes(cell, "Metal1")
+            self.m1 = (min(b[0] for b in m1), min(b[1] for b in m1), max(b[2] for b in m1), max(b[3] for b in m1))
+        elif kind == "cmim":
+            self.mim = boxes(cell, "MIM")[0]
+            self.m5 = boxes(cell, "Metal5")[0]
+            self.tm1 = boxes(cell, "TopMetal1")[0]
+
+
+# ------------------------------------------------------------------------------------------
+# Row elements: a device unit, a dummy or a tap, with its pins (x, via y, net)
+# ------------------------------------------------------------------------------------------
+class Element:
+    def __init__(self, geo, nets, label):
+        self.geo, self.nets, self.label = geo, nets, label
+        self.x = 0.0
+        g = geo
+        if g.kind in ("nmos", "pmos"):
+            self.x0 = min(g.bx0, GATE_X - VIA_PAD / 2 - GATE_CLEAR)
+            self.x1 = g.bx1
+            self.top = max(g.by1, self.strap_y0() + STRAP_H)
+        else:
+            self.x0, self.x1, self.top = g.bx0, g.bx1, g.by1
+
+    def strap_y0(self):
+        return self.geo.finger_top - STRAP_LAP
+
+    def width(self):
+        return self.x1 - self.x0
+
+    def pins(self):
+        """(x, y of the Via1, net) in row coordinates; the stub runs down from there."""
+        g, x, out = self.geo, self.x, []
+        if g.kind in ("nmos", "pmos"):
+            # strips alternate: even ones are the source, odd ones the drain (inner strips of
+            # an even ng are drains, as the bank's netlist asks)
+            for i, cx in enumerate(g.strips):
+                out.append((x + cx, SD_PAD_Y, self.nets["s" if i % 2 == 0 else "d"]))
+            out.append((x + GATE_X, self.strap_y0() + STRAP_H / 2, self.nets["g"]))
+        elif g.kind == "rppd":
+            (b0, b1) = g.heads
+            w = g.body[2] - g.body[0]
+            out.append((x + g.body[0] + RPPD_NEAR * w, (b0[1] + b0[3]) / 2, self.nets["r1"]))
+            out.append((x + g.body[0] + RPPD_FAR * w, (b1[1] + b1[3]) / 2, self.nets["r2"]))
+        else:
+            m = g.m1
+            out.append((x + (m[0] + m[2]) / 2, (m[1] + m[3]) / 2, self.nets["tap"]))
+        return out
+
+    def draw(self, cv, lib_top, y):
+        g, x = self.geo, self.x
+        lib_top.add(gdstk.Reference(g.cell, (snap(x), snap(y))))
+        if g.kind in ("nmos", "pmos"):
+            a = g.act
+            # source/drain strips down to their Via1 pads
+            for cx in g.strips:
+                cv.rect("Metal1", x + cx - STRIP_W / 2, y + SD_PAD_Y, x + cx + STRIP_W / 2, y + a[1] + STRIP_LAP)
+                cv.via("Metal1", "Metal2", x + cx, y + SD_PAD_Y)
+            # gate fingers joined by a GatPoly strap over the active, contacted left of it
+            sy0 = self.strap_y0()
+            cv.rect("GatPoly", x + GATE_X - STRAP_H / 2, y + sy0, x + g.fingers[-1][1], y + sy0 + STRAP_H)
+            gy = sy0 + STRAP_H / 2
+            cv.box("Cont", x + GATE_X, y + gy, CONT, CONT)
+            cv.via("Metal1", "Metal2", x + GATE_X, y + gy)
+        elif g.kind == "rppd":
+            for px, py, _ in self.pins():
+                cv.via("Metal1", "Metal2", px, y + py)
+        else:
+            for px, py, _ in self.pins():
+                cv.via("Metal1", "Metal2", px, y + py)
+
+
+class Row:
+    def __init__(self, name, kind):
+        self.name, self.kind = name, kind      # kind: "p" (NWell) or "n" (substrate)
+        self.elems = []
+        self.y = 0.0
+
+    def width(self):
+        return (self.elems[-1].x + self.elems[-1].x1) - (self.elems[0].x + self.elems[0].x0) if self.elems else 0
+
+    def top(self):
+        return max(e.top for e in self.elems)
+
+    def pins(self):
+        return [p for e in self.elems for p in e.pins()]
+
+
+# ------------------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------------------
+def interdigitate(a, b):
+    """Units of two devices in common-centroid order: A B B A A B B A ... (unequal counts spread)."""
+    if len(a) == len(b):
+        out = []
+        for i in range(len(a)):
+            out += (a[i], b[i]) if i % 2 == 0 else (b[i], a[i])
+        return out
+    return spread(a, b)
+
+
+def spread(a, b):
+    """Two devices' units merged evenly by their fractional positions (R1 and R2 strings)."""
+    keyed = [((i + 0.5) / len(a), 0, u) for i, u in enumerate(a)] + \
+            [((k + 0.5) / len(b), 1, u) for k, u in enumerate(b)]
+    return [u for _, _, u in sorted(keyed, key=lambda t: (t[0], t[1]))]
+
+
+class Cluster:
+    """Units of one or two devices placed as one sequence. `seqs`: each device's units; two are
+    mixed by `mix` (common centroid for MOS pairs, evenly spread for the resistor strings).
+    `dummies`: a dummy unit on the row's rail at each end of every piece. A cluster wider than a
+    row is cut into pieces, each device's units shared evenly, each piece mixed on its own."""
+
+    def __init__(self, seqs, mix, dummies, why):
+        self.seqs, self.mix, self.dummies, self.why = [s for s in seqs if s], mix, dummies, why
+
+    def pieces(self, n):
+        out = []
+        for k in range(n):
+            parts = [s[len(s) * k // n: len(s) * (k + 1) // n] for s in self.seqs]
+            parts = [p for p in parts if p]
+            out.append(self.mix(*parts) if len(parts) == 2 else [e for p in parts for e in p])
+        return [p for p in out if p]
+
+    def width(self, elems):
+        w = sum(e.width() + ELEM_GAP for e in elems)
+        return w + (2 * (elems[0].width() + ELEM_GAP) if self.dummies else 0)
+
+
+def split_wide(devices):
+    """A MOS wider than SPLIT_W is drawn as parallel pieces of even finger counts (same finger
+    width), so that well and substrate taps can sit between them (latch-up, LU.a); LVS merges
+    parallel devices and compares the total width."""
+    out = []
+    for d in devices:
+        pitch = d.l + SD_PITCH
+        if d.kind not in ("nmos", "pmos") or d.ng * pitch <= SPLIT_W:
+            out.append(d)
+            continue
+        k = -(-int(d.ng * pitch) // int(SPLIT_W))
+        base = (d.ng // k) // 2 * 2 or 1
+        counts = [base] * k
+        rest = d.ng - base * k
+        i = 0
+        while rest > 0:
+            step = 2 if rest >= 2 else 1
+            counts[i % k] += step
+            rest -= step
+            i += 1
+        for j, n in enumerate(counts):
+            p = netlist.Device(d.path, d.kind, d.nets, d.w * n / d.ng, d.l, n, d.unit, d.m)
+            p.piece = j
+            out.append(p)
+    return out
+
+
+def plan_rows(devices, geos, sub_net, well_net):
+    by_owner_name = {}
+    for d in devices:
+        by_owner_name.setdefault((d.owner, d.name), []).append(d)
+    used = set()
+    rows = []
+
+    def unit(d):
+        return Element(geos[cell_name(d.kind, d.w, d.l, d.ng)], d.nets, f"{d.path}[{d.unit}]")
+
+    def take(owner, name):
+        ds = by_owner_name.get((owner, name), [])
+        for d in ds:
+            used.add(id(d))
+        return ds
+
+    def cluster(owner, names, why):
+        seqs = [s for s in (take(owner, n) for n in names) if s]
+        if not seqs:
+            return None
+        mos = seqs[0][0].kind in ("nmos", "pmos")
+        n = sum(len(q) for q in seqs)
+        return Cluster([[unit(d) for d in q] for q in seqs], interdigitate, mos and (len(seqs) == 2 or n > 2), why)
+
+    for owner, group, kind in ROWS:
+        clusters = []
+        specs = []
+        if group in VCII_CLUSTERS:
+            specs += [(owner, n, w) for n, w in zip(VCII_CLUSTERS[group][0::2], VCII_CLUSTERS[group][1::2])]
+        if (owner, group) in CORE_CLUSTERS:
+            cc = CORE_CLUSTERS[(owner, group)]
+            specs += [("", n, w) for n, w in zip(cc[0::2], cc[1::2])]
+        for o, names, why in specs:
+            clusters.append(cluster(o, names, why))
+        if group == "strings":
+            r1 = [d for d in devices if d.owner == R1_OWNER and d.kind == "rppd"]
+            r2 = [d for d in devices if d.owner == R2_OWNER and d.kind == "rppd"]
+            for d in r1 + r2:
+                used.add(id(d))
+            clusters.append(Cluster([[unit(d) for d in r1], [unit(d) for d in r2]], spread, False,
+                                    "R1 and R2 units interleaved, one rppd unit for both: K = R1/R2 holds"))
+        if group in ("switch_p", "switch_n"):
+            k = "pmos" if group == "switch_p" else "nmos"
+            sw = [d for d in devices if d.owner == owner and d.kind == k and id(d) not in used]
+            for d in sw:
+                used.add(id(d))
+            for d in sw:
+                clusters.append(Cluster([[unit(d)]], None, False, "bank switch, in the bank's order from X2 to VR"))
+        rows.append((owner, group, kind, [c for c in clusters if c]))
+
+    # devices that no cluster names: their owner's first row of their kind, in a cluster of their own
+    notes = []
+    for d in devices:
+        if id(d) in used or d.kind == "cmim":
+            continue
+        kind = "p" if d.kind == "pmos" else "n"
+        for owner, group, k, cl in rows:
+            if k == kind and (owner == d.owner or (owner == "" and not d.owner.startswith("XV"))):
+                cl.append(Cluster([[unit(d)]], None, False, "not named in the placement table"))
+                notes.append(f"{d.path}[{d.unit}] placed by default in row {owner}/{group}")
+                break
+        else:
+            raise LayoutError(f"{d.path}: no row takes a {d.kind}")
+        used.add(id(d))
+
+    # fill rows: clusters in order, taps at both ends and at least every TAP_EVERY um
+    out = []
+    for owner, group, kind, clusters in rows:
+        tap_geo = geos["ntap1" if kind == "p" else "ptap1"]
+        rail = well_net if kind == "p" else sub_net
+        name = f"{owner or 'core'}/{group}"
+        st = {"row": None, "x": 0.0, "tap": 0.0}
+
+        def new_row():
+            st["row"] = Row(name + ("+" * sum(1 for r in out if r.name.startswith(name))), kind)
+            out.append(st["row"])
+            st["x"] = 0.0
+            tap()
+
+        def put(e):
+            e.x = st["x"] - e.x0
+            st["row"].elems.append(e)
+            st["x"] = e.x + e.x1 + ELEM_GAP
+
+        def tap():
+            r = st["row"]
+            if r.elems and r.elems[-1].geo.kind in ("ntap1", "ptap1"):
+                return
+            put(Element(tap_geo, {"tap": rail}, f"tap {rail}"))
+            st["tap"] = st["x"]
+
+        def dummy(e):
+            return Element(e.geo, {"d": rail, "g": rail, "s": rail, "b": rail}, f"dummy beside {e.label}")
+
+        def place(cl, elems):
+            """One piece: dummies at its ends, a tap at its middle if it is wider than TAP_EVERY."""
+            w = cl.width(elems)
+            if st["x"] - st["tap"] + w > TAP_EVERY and len(st["row"].elems) > 1:
+                tap()
+            seq = list(elems)
+            if w > TAP_EVERY:
+                mid = len(seq) // 2
+                seq = seq[:mid] + [None] + seq[mid:]
+            if cl.dummies:
+                put(dummy(elems[0]))
+            for e in seq:
+                if e is None:
+                    tap()
+                else:
+                    put(e)
+            if cl.dummies:
+                put(dummy(elems[-1]))
+
+        room = ROW_MAX_W - 2 * (TAP_W + ELEM_GAP)
+        new_row()
+        for cl in clusters:
+            whole = cl.pieces(1)[0]
+            if st["x"] + cl.width(whole) + TAP_W <= ROW_MAX_W:
+                place(cl, whole)
+                continue
+            n = 1
+            while n < 64 and max(cl.width(p) for p in cl.pieces(n)) > room:
+                n += 1
+            for p in cl.pieces(n):
+                if len(st["row"].elems) > 1:
+                    tap()
+                    new_row()
+                place(cl, p)
+        tap()
+    return out, notes
+
+
+# ------------------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------------------
+def left_edge(intervals, gap, quiet=()):
+    """Packs (lo, hi, net) intervals onto tracks: {net: track index}, number of tracks.
+    Quiet nets come first, nearest the row, each alone on its track with an empty track on
+    either side (less coupling, less capacitance on the signal path); the rest are packed."""
+    where, n = {}, 0
+    for lo, hi, net in sorted(intervals):
+        if net in quiet:
+            where[net] = n
+            n += 2
+    tracks = []      # right end of each packed track
+    for lo, hi, net in sorted(intervals):
+        if net in quiet:
+            continue
+        for i, end in enumerate(tracks):
+            if lo >= end + gap:
+                tracks[i] = hi
+                where[net] = n + i
+                break
+        else:
+            tracks.append(hi)
+            where[net] = n + len(tracks) - 1
+    return where, n + len(tracks)
+
+
+def assign_trunks(spans, preferred, fixed, x_lo, x_hi, quiet=()):
+    """Metal4 trunk x for each net; spans are (first, last) channel indices (C1 = -1). A quiet
+    net keeps two pitches from its neighbours."""
+    placed = []
+    xs = {}
+
+    def free(x, a, b, q):
+        for x2, a2, b2, q2 in placed:
+            if a <= b2 and a2 <= b and abs(x - x2) < TRUNK_PITCH * (2 if q or q2 else 1) - 1e-6:
+                return False
+        return True
+
+    for net, x in fixed.items():
+        a, b = spans[net]
+        if not free(x, a, b, net in quiet):
+            raise LayoutError(f"fixed trunk of {net} collides")
+        placed.append((x, a, b, net in quiet))
+        xs[net] = x
+    order = sorted((n for n in spans if n not in fixed), key=lambda n: (n not in quiet, -(spans[n][1] - spans[n][0])))
+    for net in order:
+        a, b = spans[net]
+        p = snap(min(max(preferred[net], x_lo), x_hi))
+        for k in range(0, 4000):
+            for s in ((1,) if k == 0 else (1, -1)):
+                x = snap(p + s * k * TRUNK_PITCH / 2)
+                if x_lo <= x <= x_hi and free(x, a, b, net in quiet):
+                    break
+            else:
+                continue
+            break
+        else:
+            raise LayoutError(f"no room for the trunk of {net}")
+        placed.append((x, a, b, net in quiet))
+        xs[net] = x
+    return xs
+
+
+# ------------------------------------------------------------------------------------------
+def build(out_dir, png):
+    os.makedirs(out_dir, exist_ok=True)
+    paths = [os.path.join(ROOT, p) for p in SCHEMATIC]
+    ports, devices, dropped = netlist.load(paths, TOP)
+    netlist.without_estimates(paths, os.path.join(out_dir, f"{TOP}.schematic.spice"))
+
+    # wells and substrate: every NMOS body and rppd body on one net (the substrate), every
+    # PMOS body on one net (the NWells); the drawn core has no isolated wells
+    nb = {d.nets["b"] for d in devices if d.kind == "nmos"} | {d.nets["bn"] for d in devices if d.kind == "rppd"}
+    pb = {d.nets["b"] for d in devices if d.kind == "pmos"}
+    if len(nb) != 1 or len(pb) != 1:
+        raise LayoutError(f"bodies on more than one net: substrate {sorted(nb)}, NWell {sorted(pb)}")
+    sub_net, well_net = nb.pop(), pb.pop()
+
+    drawn = split_wide(devices)
+    cells = make_device_cells(drawn, out_dir)
+    geos = {}
+    for name, c in cells.items():
+        kind = name.split("_")[0] if not name.endswith("tap1") else name
+        geos[name] = Geometry(c, kind)
+    c1s = [d for d in devices if d.kind == "cmim"]
+    if len(c1s) != 1:
+        raise LayoutError(f"the core has {len(c1s)} cap_cmim, the floor plan draws one (C1)")
+    c1 = c1s[0]
+    c1_geo = geos[cell_name("cmim", c1.w, c1.l, c1.ng)]
+
+    rows, notes = plan_rows([d for d in drawn if d.kind != "cmim"], geos, sub_net, well_net)
+
+    # rows centred under C1 (on the grid)
+    x_lo = 0.0
+    width = max(max(r.width() for r in rows), c1_geo.bx1 - c1_geo.bx0)
+    for r in rows:
+        shift = snap(width / 2 - (r.elems[0].x + r.elems[0].x0 + r.width() / 2))
+        for e in r.elems:
+            e.x = snap(e.x + shift)
+
+    # ---- nets: rows they touch, trunks ----
+    row_pins = [r.pins() for r in rows]
+    net_rows = {}
+    for i, pins in enumerate(row_pins):
+        for _, _, n in pins:
+            net_rows.setdefault(n, set()).add(i)
+    top_net, bot_net = c1.nets["plus"], c1.nets["minus"]
+    for n in ports:
+        if n not in net_rows:
+            raise LayoutError(f"port {n} reaches no device")
+    spans, preferred = {}, {}
+    for n, rs in net_rows.items():
+        a, b = min(rs), max(rs)
+        if n in (top_net, bot_net):
+            a = -1
+        if n in ports:
+            b = len(rows)
+        if a != b:
+            spans[n] = (a, b)
+            xs = [x for pins in row_pins for x, _, m in pins if m == n]
+            preferred[n] = sum(xs) / len(xs)
+    # C1 centred over the rows; its tabs above its nets' pins
+    c1_x = snap(x_lo + (width - (c1_geo.bx1 - c1_geo.bx0)) / 2 - c1_geo.bx0)
+    m5 = c1_geo.m5
+    tab_lo, tab_hi = c1_x + m5[0] + C1_TAB_CORNER, c1_x + m5[2] - C1_TAB_CORNER
+    xb = snap(min(max(preferred[bot_net], tab_lo), tab_hi))
+    xt = snap(min(max(preferred[top_net], tab_lo), tab_hi))
+    if abs(xt - xb) < C1_TABS_APART:
+        xt = snap(xb + C1_TABS_APART if xb + C1_TABS_APART <= tab_hi else xb - C1_TABS_APART)
+    trunks = assign_trunks(spans, preferred, {bot_net: xb, top_net: xt}, x_lo + TRUNK_EDGE, x_lo + width - TRUNK_EDGE, QUIET)
+
+    # ---- tracks in each channel ----
+    chan = []
+    for i, pins in enumerate(row_pins):
+        iv = {}
+        for x, _, n in pins:
+            lo, hi = iv.get(n, (x, x))
+            iv[n] = (min(lo, x), max(hi, x))
+        for n in iv:
+            if n in trunks and spans[n][0] <= i <= spans[n][1]:
+                lo, hi = iv[n]
+                iv[n] = (min(lo, trunks[n]), max(hi, trunks[n]))
+        ints = []
+        for n, (lo, hi) in iv.items():
+            lo, hi = lo - TRACK_END, hi + TRACK_END
+            short = TRACK_MIN - (hi - lo)      # Metal3's least area (Mn.d)
+            if short > 0:
+                lo, hi = lo - short / 2, hi + short / 2
+            ints.append((snap(lo), snap(hi), n))
+        where, ntr = left_edge(ints, rule("Mn_b") + TRACK_SPACE_MARGIN, QUIET)
+        chan.append((where, ntr, {n: (lo, hi) for lo, hi, n in ints}))
+
+    # ---- rows from the top down ----
+    y = 0.0
+    for i, r in enumerate(rows):
+        r.y = snap(y - r.top())
+        y = r.y - CHAN_TOP - (chan[i][1] - 1) * TRACK_PITCH - TRACK_W / 2 - ROW_GAP
+    y_bottom = snap(y + ROW_GAP - BOTTOM_MARGIN)
+
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = lib.new_cell(TOP)
+    for c in cells.values():
+        lib.add(c)
+    cv = Canvas(top)
+
+    def track_y(i, n):
+        return snap(rows[i].y - CHAN_TOP - chan[i][0][n] * TRACK_PITCH)
+
+    for i, r in enumerate(rows):
+        for e in r.elems:
+            e.draw(cv, top, r.y)
+        # Metal2 stubs, Via2 on their tracks
+        for x, py, n in row_pins[i]:
+            ty = track_y(i, n)
+            cv.rect("Metal2", x - STUB_W / 2, ty - VIA_PAD / 2, x + STUB_W / 2, r.y + py)
+            cv.via("Metal2", "Metal3", x, ty)
+        for n, (lo, hi) in chan[i][2].items():
+            ty = track_y(i, n)
+            cv.rect("Metal3", lo, ty - TRACK_W / 2, hi, ty + TRACK_W / 2)
+        if r.kind == "p":
+            xs0 = min(e.x + e.x0 for e in r.elems)
+            xs1 = max(e.x + e.x1 for e in r.elems)
+            ytop = max(e.geo.act[3] for e in r.elems if e.geo.kind == "pmos")
+            cv.rect("NWell", xs0 - NWELL_END, r.y - NWELL_MARGIN, xs1 + NWELL_END,
+                    r.y + max(ytop, TAP_W) + NWELL_MARGIN)
+
+    # ---- C1 and its tabs ----
+    c1_y = snap(rows[0].y + rows[0].top() + C1_GAP - m5[1])
+    top.add(gdstk.Reference(c1_geo.cell, (c1_x, c1_y)))
+    m5_bot = c1_y + m5[1]
+    tab_y = snap(m5_bot - C1_TAB)
+    # bottom plate (Metal5) tab on Z1's trunk
+    cv.rect("Metal5", xb - BOT_TAB_W / 2, tab_y, xb + BOT_TAB_W / 2, m5_bot)
+    cv.via("Metal4", "Metal5", xb, tab_y + TAB_VIA_Y)
+    # top plate (TopMetal1) tab down to a Metal5 island on Y2C's trunk
+    tm = c1_geo.tm1
+    tw = max(rule("TM1_a"), TOP_TAB_W)
+    cv.rect("TopMetal1", xt - tw / 2, tab_y, xt + tw / 2, c1_y + tm[1] + TOP_TAB_LAP)
+    cv.rect("Metal5", xt - ISLAND_W / 2, tab_y, xt + ISLAND_W / 2, tab_y + ISLAND_H)
+    tv = rule("TV1_a")
+    cv.box("TopVia1", xt, tab_y + TOPVIA_Y, tv, tv)
+    cv.via("Metal4", "Metal5", xt, tab_y + TAB_VIA_Y)
+
+    # ---- trunks ----
+    def trunk_end(n, end):
+        a, b = spans[n]
+        if end == 0:
+            return tab_y + TAB_VIA_Y if a == -1 else track_y(a, n)
+        return y_bottom + VIA_PAD / 2 if b == len(rows) else track_y(b, n)
+
+    for n, x in trunks.items():
+        ya, yb = trunk_end(n, 0), trunk_end(n, 1)
+        cv.rect("Metal4", x - TRUNK_W / 2, yb - VIA_PAD / 2, x + TRUNK_W / 2, ya + VIA_PAD / 2)
+        for i in range(max(spans[n][0], 0), min(spans[n][1], len(rows) - 1) + 1):
+            if n in chan[i][0]:
+                cv.via("Metal3", "Metal4", x, track_y(i, n))
+    # ---- port labels at the bottom ends of their trunks, on Metal4 ----
+    for n in ports:
+        x = trunks[n]
+        cv.rect("Metal4.pin", x - TRUNK_W / 2, y_bottom, x + TRUNK_W / 2, y_bottom + PIN_L)
+        cv.label("Metal4", n, x, y_bottom + PIN_L / 2)
+
+    gds = os.path.join(out_dir, f"{TOP}.gds")
+    # keep only the cells in use
+    lib.write_gds(gds)
+    (bx0, by0), (bx1, by1) = top.bounding_box()
+    report = {
+        "gds": gds, "width_um": round(bx1 - bx0, 2), "height_um": round(by1 - by0, 2),
+        "area_um2": round((bx1 - bx0) * (by1 - by0), 1), "rows": len(rows),
+        "devices": len(devices), "dropped": dropped, "notes": notes,
+        "placement": {r.name: [e.label for e in r.elems] for r in rows},
+    }
+    with open(os.path.join(out_dir, "layout.json"), "w") as f:
+        json.dump(report, f, indent=1)
+    print(f"core.py: {gds}: {report['width_um']} x {report['height_um']} um "
+          f"({report['area_um2']} um2), {len(devices)} device units in {len(rows)} rows")
+    print(f"core.py: wire-load estimates left out of the drawing: {' '.join(dropped)}")
+    for n in notes:
+        print("core.py: note:", n)
+    if png:
+        plot(top, png)
+    return report
+
+
+def plot(top, png):
+    """The drawing turned a quarter: C1 on the left, the bank on the right (distances from the top)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    show = [("NWell", "#efe2a8", 0.5), ("Activ", "#3a9a3a", 0.7), ("PolyRes", "#8a5a2b", 0.8),
+            ("GatPoly", "#c0392b", 0.6), ("Metal1", "#2e64c8", 0.45), ("Metal3", "#9b59b6", 0.6),
+            ("Metal4", "#16a085", 0.8), ("TopMetal1", "#d4a017", 0.35)]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    fig, ax = plt.subplots(figsize=(11, 2.9), dpi=110)
+    for layer, colour, alpha in show:
+        ld = LAYERS[layer]
+        polys = [[(y1 - py, px) for px, py in p.points] for p in top.get_polygons(layer=ld[0], datatype=ld[1])]
+        ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha))
+    ax.set_xlim(-1, y1 - y0 + 1)
+    ax.set_ylim(x0 - 1, x1 + 1)
+    ax.set_aspect("equal")
+    ax.set_xlabel("um from the top edge", fontsize=7)
+    ax.set_ylabel("um", fontsize=7)
+    ax.tick_params(labelsize=6)
+    ax.set_title(f"albanc_core as drawn (make layout: layout/core.py, the GDS before extraction), "
+                 f"{x1 - x0:.1f} x {y1 - y0:.1f} um: C1, VCII #1, VCII #2, R1 and R2, the bank's switches",
+                 fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+    print(f"core.py: {png}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "layout"))
+    ap.add_argument("--png", default="")
+    a = ap.parse_args()
+    try:
+        build(a.out, a.png)
+    except (LayoutError, netlist.NetlistError) as e:
+        print(f"core.py: {e}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
