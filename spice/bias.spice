@@ -25,9 +25,11 @@
 *   low capacitance. NBC and PBC give a unit under its cascode VDS = 0.30 V at
 *   tt (VDS,sat + 70..80 mV, wide-swing cascode), rising with temperature as the
 *   unit's VDS,sat does (the levels come from triode devices).
-* VBY reference unit: sg13_lv_nmos w=2u l=0.5u at 10 uA (the VCII's MN1 is m of
-*   them, body on VSS); VBY puts its source 0.19 V above VSS at tt, low enough
-*   that MN1 keeps about 0.2 V across it under the sensor's node B.
+* VBY reference unit: sg13_lv_nmos w=8u l=0.5u at 10 uA (the VCII's MN1 is m of
+*   them, body on VSS); VBY puts its source at V(ny) = 10 uA through an rppd of
+*   26 kOhm, 0.26 V at tt (second cut): the Y level that leaves both MN1 and the
+*   short shunts MN2, MN3 saturated (design note on the VCII shunts). The first
+*   cut's triode device there rose at hot corners, where the window closes.
 * Noise filters: NB, PB and VBY leave the block through 200 kOhm rhigh and a
 *   2 pF MOS capacitor each (corner about 0.4 MHz). Without them the bias
 *   devices' noise reached the line through every current source and through
@@ -81,8 +83,8 @@ XMN4  PBC IBIAS VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1        ; NMOS unit (unca
 
 * -- VBY: 10 uA into a copy of the VBY reference unit over a triode device
 XMP5  VBYI PBI VDD VDD sg13_lv_pmos w=8.5u l=2u ng=1 m=1    ; PMOS unit, 10 uA
-XMNY  VBYI VBYI ny VSS sg13_lv_nmos w=8u l=0.5u ng=1 m=1      ; VBY reference unit, diode: VBY - V(ny) = VGS(MN1) at every corner
-XRNY  ny VSS VSS rppd w=0.5u l=50u                            ; Y level: V(ny) = 10 uA * 26 kOhm = 0.26 V
+XMNY  VBYI VBYI ny VSS sg13_lv_nmos w=8u l=0.5u ng=1 m=1      ; VBY reference unit (the VCII's MN1 unit), diode: VBY - V(ny) = VGS(MN1) at every corner
+XRNY  ny VSS VSS rppd w=0.5u l=50u                            ; Y level: V(ny) = 10 uA * 26 kOhm = 0.26 V (rppd: +-10% over corners, small temperature drift)
 XRVBY VBYI VBY VSS rhigh w=0.5u l=73.5u                      ; noise filter: 200 kOhm to the VBY line
 XCVBY VSS VBY VSS VSS sg13_lv_nmos w=20u l=10u                ; noise filter: about 2 pF of gate to VSS, corner 0.4 MHz
 XRVBX VBYI VBX VSS rhigh w=0.5u l=73.5u                      ; VBX: VBY's level on its own filtered line, for the X cascodes (the line swings on them)

@@ -1,24 +1,26 @@
-* albanc_core: the canceller's core, GCM-2 (first cut, schematic)
+* albanc_core: the canceller's core, GCM-2 (second cut; drawn by layout/core.py)
 *
 * Active grounded capacitance multipliers from two VCIIs, section III, negative multiplier GCM-2:
 * X1 is the line. Z1 copies the line; C1 turns it into a current into Y2; X2 conveys it into R1;
 * Z2 copies V(X2); R2 turns that into a current into Y1; X1 pushes it into the line:
 * i = +s*C1*(R1/R2)*v, a negative capacitor Cn = K*C1*alpha1*alpha2*beta1*beta2, K = R1/R2.
-* Each VCII's alpha*beta is about 0.7 at tt (body effect of the Z follower, current division in the
-* Y sensor), so K = R1/R2 runs from 15/7 to 22/7 for 2.2 to 3.25 pF at about 89%.
+* Each VCII's alpha is about 0.83 at tt (body effect of the Z follower), so with C1 = 4 pF K = R1/R2
+* runs from 15/17.6 to 22/17.6 for 2.2 to 3.25 pF at about 87% (codes bench, tt). The second cut
+* halves K against the first cut (C1 2 pF to 4 pF): VCII #2's X-path noise reaches the line times K.
 * The block that will be drawn: both VCIIs, C1, R2 and the R1 bank. The VR buffer (R1's return) sits
 * at the level above (albanc.spice) and reaches the bank's far end through port VR; Y1 and Z2 are
 * ports so that its slow level servo can read them.
 *
 * Junction areas: every MOS is a kit subcircuit that computes as/ad/ps/pd from w and ng.
-* Wire loads (estimates until the core is drawn): named kit capacitors XCW_<net>, which follow the corner.
+* Wire loads: named kit capacitors XCW_<net>, estimates for the schematic; the drawn core leaves them
+* out (layout/core.py writes the view that LVS compares without them).
 .subckt albanc_core LINE VR Y1 Z2 S0 S1 S2 S0_B S1_B S2_B PB PBC VBY VBX VDD VSS
 * loop break: main, minus of XC1
-XV1 Y1 LINE Z1 PB PBC VBY VBX VDD VSS albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u  $ VCII+ #1: X1 on the line, sized for compliance, offset and Rx
-XV2 Y2 X2 Z2 PB PBC VBY VBX VDD VSS albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u  $ VCII+ #2: the same circuit; X2 carries C1's current into R1
-XRY2 Y2 Y2C VSS rppd w=2u l=0.5u  $ about 100 Ohm in series with C1 at Y2: damps Y2's sensor loop, which C1 and the main loop make ring (phase margin 44.5 degrees without it at slow_hot and fast_cold, about 50 with it; loops bench); 341 Ohm gave 53-58 degrees but 0.3-0.7 dB more peaking (0.68 ns of tau2)
-XC1 Y2C Z1 cap_cmim w=51.6u l=51.6u  $ C1 = 2.0 pF (1.5 fF/um2, 1332 um2), first cut of the architecture's trade table; bottom plate (MINUS) on Z1, the driven node
-XR2 Z2 Y1 VSS albanc_r2  $ R2: 7 rppd units of R1's unit, 2.39 kOhm, so K holds over corners
+XV1 Y1 LINE Z1 PB PBC VBY VBX VDD VSS albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u  $ VCII+ #1: X1 on the line; 40 uA sensor and X (X1's step current, 14-19 uA peak, settle bench); Z1's buffer 160 uA drives C1 (Rz1*C1 in tau2); narrow shunt, wide follower: Z1 sits at 0.26-0.40 V (design note on the VCII shunts)
+XV2 Y2 X2 Z2 PB PBC VBY VBX VDD VSS albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u  $ VCII+ #2: 80 uA sensor and X take C1's current (twice the first cut's) at a low Ry2; Z2's buffer 40 uA drives R2 (a few uA); Z2 held at Y1's level by the VR servo
+XRY2 Y2 Y2C VSS rppd w=6u l=0.5u  $ about 40 Ohm in series with C1 at Y2: damps Y2's sensor loop (67-76 degrees with it, loops bench); the first cut's 100 Ohm times the 4 pF C1 was 0.4 ns of delay, and fast_cold's settle ratio rose from 1.59 to 1.70 with 40 Ohm
+XC1 Y2C Z1 cap_cmim w=51.6u l=51.6u  $ C1 = 4.0 pF (1.5 fF/um2, 2663 um2): K halved against the first cut for VCII #2's noise share (architecture, second cut, noise); bottom plate (MINUS) on Z1, the driven node
+XR2 Z2 Y1 VSS albanc_r2  $ R2: 17.6 rppd units of R1's unit, 6.0 kOhm, so K holds over corners and Ry1 + Rz2 stays a few % of R2
 XB X2 VR S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_r1bank  $ R1 = 15 + n units between X2 and VR, code n
 XCW_LINE LINE VSS cparasitic c=20f  $ wire: X1 to the core's edge, about 100 um of Metal2
 XCW_Z1 Z1 VSS cparasitic c=5f  $ wire: Z1 to C1's bottom plate
@@ -29,11 +31,11 @@ XCW_Y1 Y1 VSS cparasitic c=5f  $ wire: R2 to Y1
 XCW_VR VR VSS cparasitic c=10f  $ wire: VR to the bank's far end
 .ends albanc_core
 
-* R2: 7 rppd units in series (the R1 bank's unit, w = 1 um, l = 1.055 um, 341 Ohm at tt: 70 Ohm of
-* heads and contacts plus 257 Ohm/um), 2.39 kOhm, so K = R1/R2 holds over corners. 7 and not 15:
-* each VCII's alpha*beta is about 0.7 (the Z follower's body effect, the sensor's current division),
-* and the codes bench at tt puts 7 units at about 89% of the code values (architecture, cancellation
-* spread: 91% aimed).
+* R2: 17 rppd units and a 0.5 um trim in series (the R1 bank's unit, w = 1 um, l = 1.055 um, 341 Ohm
+* at tt: 70 Ohm of heads and contacts plus 257 Ohm/um), about 6.0 kOhm, so K = R1/R2 holds over
+* corners. Against the first cut's 7 units: C1 doubled (K halved) and R2 >> Ry1 + Rz2 (architecture,
+* second cut). The trim centres Cn at about 87% of the code values at tt: at 17 units fast_cold
+* cancelled 104% at code 4 and its settle ratio was 1.59 (limit 2; signoff run, schematic).
 .subckt albanc_r2 A B BN
 XU1 A n1 BN rppd w=1u l=1.055u  $ unit 1 of 17
 XU2 n1 n2 BN rppd w=1u l=1.055u  $ unit 2 of 17
@@ -51,5 +53,6 @@ XU13 n12 n13 BN rppd w=1u l=1.055u  $ unit 13 of 17
 XU14 n13 n14 BN rppd w=1u l=1.055u  $ unit 14 of 17
 XU15 n14 n15 BN rppd w=1u l=1.055u  $ unit 15 of 17
 XU16 n15 n16 BN rppd w=1u l=1.055u  $ unit 16 of 17
-XU17 n16 B BN rppd w=1u l=1.055u  $ unit 17 of 17
+XU17 n16 n17 BN rppd w=1u l=1.055u  $ unit 17 of 17
+XU18 n17 B BN rppd w=1u l=0.5u  $ trim, about 0.58 of a unit: centres Cn at about 87% of the code values at tt (fast_cold's over-cancellation)
 .ends albanc_r2

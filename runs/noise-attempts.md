@@ -10,6 +10,7 @@ circuit as it stood (schematic, kit models).
 | 1 | RC filters on NB, PB, VBY (200 kOhm rhigh, 2 pF MOS) | as 0 | 513 uV at tt; with the real VR and R2 = 8.5 units, 457 uV at slow_hot | start-up 10-17 us (row: 20 us) |
 | 2 | C1 3 pF, R2 13 units (K 1.5 times lower) | as 1 | 358 uV at slow_hot | mid-code 2 kOhm peaking 2.6 dB at slow_hot, loops 38.7 degrees |
 | 3 | C1 4 pF, R2 17 units (K 2 times lower) | as 1 | 324 uV at slow_hot | top-code 10 kOhm peaking 2.0 dB, mid-code 2 kOhm 3.3 dB, loops 35.7 degrees |
+| 4 | second cut: C1 4 pF, R2 17 units with VCII #2's Y sensor and X at 80 uA and Z1's buffer at 160 uA (tau2 held), shunts at L = 0.13 um (saturated), VR servo without replicas | second cut | 500 uV at slow_hot (499.7; tt 520.6, fast_cold 530.0) | peaking near the first cut's; the short shunts' flicker took the place of K's share |
 
 Kept: attempt 1 with C1 = 2 pF. The circuit of the first landing (short sensor devices, R2 = 7 units,
 100 Ohm at Y2) reads 538 uV at slow_hot and 528 uV at tt.
@@ -20,3 +21,21 @@ each; the VR buffer's OTA pair about 90 uV. Every current source in the X path a
 noise (an FVF sensor passes its top source's and its shunt's noise to X with gain 1). The architecture's
 budget of 3 pA/rtHz per X needs degenerated sources (no headroom for X's PMOS source at 1.08 V) or a
 lower K with a faster Y2 (attempts 2 and 3 traded the noise for peaking). Out of reach for this cut.
+
+## Attempt 4: the second cut's shares and the floor
+
+Run: `signoff sim signoff/albanc.toml noise --corner C --samples 0` for the five corners on the second
+cut (schematic, kit models, estimated wire loads), 2026-12-24. Shares at slow_hot (uV): VCII #1's MN3
+213, MN2 209; VCII #2's MN3 199, MN2 198 (times K = R1/R2 = 19/17 at code 4, no longer 2.7); VCII #1's
+MP1 115, VCII #2's MP1 102, MP3 102, VCII #1's MP3 100; the VR's OTA pair about 85 each.
+
+What moved: K fell from 2.7 to 1.1, so VCII #2's X-path share fell from 376 to about 290 uV even with
+its current doubled; the VR's replicas are gone. What rose: the shunts MN2 and MN3 are now short
+(L = 0.13 um, for the threshold that keeps them saturated, design note on the VCII shunts) and small,
+and their flicker noise, which passes to X with gain 1, is the largest share of both VCIIs.
+
+Floor, from the shares: the four shunts alone give about 410 uV; without them the rest is about
+300 uV. Meeting 300 uV needs the shunts long (flicker) and in strong inversion (thermal), which the
+saturation row forbids without a level-shifted shunt gate (the review's other way for R13), and the
+X paths' own sources at lower gm/ID. The row stays pending with its best figure, 324 uV (attempt 3,
+at 2-3 dB of peaking), and the second cut's 500 uV with all other rows as they stand.
