@@ -10,8 +10,9 @@
 *   X1's own offset alone (architecture, DC at the line). The first cut set VR from replicas of the
 *   VCII's devices: their mismatch against the core gave 2-3 uA out of X1 (design review R14).
 *   Polarity: Z2 low lifts G, hence VR, X2 and Z2 (negative feedback through VCII #2's buffer).
-*   The loop's unity gain sits at tens of kHz, not below 1 kHz: a 1 kHz loop with a slew that starts
-*   the IP within 20 us needs a boost for large errors (design note on the VR level loop).
+*   The loop's unity gain sits at tens of kHz, not below 1 kHz: a loop below 1 kHz would take
+*   milliseconds to start, and faster than about 40 kHz a line step's own charge through R2 leaves a
+*   tail that fails the settle row (design note on the VR level servo).
 * Output (fast): a flipped voltage follower with a PMOS input. M1 (body on its source VR, gate G)
 *   senses VR; its 30 uA comes from the sink MS at node D; D drives the NMOS shunt M2 at VR; PMOS
 *   units MPS feed VR with 70 uA. VR = G + VSG(M1); Rout ~ 1/(gm1*gm2*rD) flat, rising as an
@@ -22,7 +23,7 @@
 * NB filter: the sink's gate is NB through a long triode NMOS (MRF, about 1 MOhm) onto a 4 pF MOS
 *   cap: the bias line's noise (its diode and series resistor) would reach VR times gm_s/gm1.
 *
-* Currents at tt: OTA 1.1, output 70 (MPS): about 71 uA.
+* Currents at tt: OTA 0.09, output 70 (MPS): about 71 uA.
 * Junction areas: as/ad/ps/pd are left out, so the kit's subcircuit computes them from w and ng.
 * No ideal element: kit devices only.
 * Start-up: nothing self-biased. CG starts at 0 V with VSS: VR = VSG(M1) puts Z2 near 0 V, under Y1,
@@ -31,7 +32,7 @@
 * loop break: level, gate of XM1
 * loop break: fvf, gate of XM2
 * -- OTA: Z2 against Y1, output G; slow, low current for low noise at G --
-XMPT ot PB VDD VDD sg13_lv_pmos w=0.15u l=4u  $ tail about 0.09 uA from PB (W/L 0.009 of a unit): with CG it sets the level loop's unity gain (about 80 kHz) and G's slew at start-up (about 40 mV/us)
+XMPT ot PB VDD VDD sg13_lv_pmos w=0.15u l=4u  $ tail about 0.09 uA from PB (W/L 0.009 of a unit): with CG it sets the level loop's unity gain (41 kHz at tt, loops bench) and G's slew at start-up
 XMPA oa Y1 ot ot sg13_lv_pmos w=1u l=10u  $ pair, diode side, on the core's Y1: W/L = 0.1 puts 45 nA in moderate inversion (gm/ID about 15 against 30 in weak), so the loop's unity gain (about 40 kHz) falls while G's slew holds; body on its source for headroom at 1.08 V
 XRF Z2 z2f VSS rhigh w=0.5u l=368u  $ Z2's sense filter, 1 MOhm: with CF a pole at about 160 kHz, so the signal on Z2 (the canceller's own current through R2) reaches G attenuated above the loop's unity gain
 XCF z2f VSS cap_cmim w=25.8u l=25.8u  $ CF, 1 pF MIM: the filter's capacitor (holds its value over corners)

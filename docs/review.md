@@ -28,7 +28,7 @@ signoff/core.toml` on the extracted core.
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| R13 | the flipped-voltage-follower shunts sit in triode | `sat` bench (least VDS - VDS,sat of every MOS that must be saturated), project row sat_margin at every corner | fixed in both VCIIs: least margin 14.9 mV (VCII #1, fast_hot), every VCII device saturated at the five corners (design note on the VCII shunts). The row is still missed in the bias (R17) |
+| R13 | the flipped-voltage-follower shunts sit in triode | `sat` bench (least VDS - VDS,sat of every MOS that must be saturated), project row sat_margin at every corner | fixed in both VCIIs: least margin 24.4 mV (VCII #1, fast_hot), every VCII device saturated at the five corners; VR buffer 19.6 mV, follower 60.9 mV (design note on the VCII shunts). The row is still missed in the bias (R17) |
 | R14 | DC current out of X1 shifts the line | `startup` idc_x1_ua and sink_margin_mv at 100 kOhm; project row dc_current_x1 (at most 0.5 uA) | tested: VR's level is servoed on the core's own Y1 and Z2; 0.11-0.42 uA at four corners, 0.66 uA at fast_cold (missed, pending: X1's own offset) |
 | R15 | start-up is judged on the easy case | `startup` settle_us = the worse of its 10 kOhm and 100 kOhm runs, each run long enough to drift under 1 mV over its last 2 us | tested: 19.4-40.7 us (100 kOhm, slow_hot worst): missed, pending; the trade against the settle row is in the design note on the VR level servo |
 | R16 | the VR buffer's hold capacitor is a MOS in depletion | `loops` prints vr_level_ugf_khz at every corner | fixed: CG is MIM (2.4 pF, split to VDD and VSS); the level loop's unity gain still moves with the OTA's gm (41 kHz at tt, 41-81 kHz over the corners, loops bench) |
