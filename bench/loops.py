@@ -22,6 +22,16 @@ before), and its unity-gain frequency is the first fall of |T| through 1 above t
 interpolated in log |T| against log f; |T| at or under 1 at 1 Hz, or never falling through 1, is an
 error. Its phase margin is judged with the local loops', as before.
 
+On the extracted core (albanc_core listed with its layout in signoff/albanc.toml), the VCIIs' devices
+and C1 lose their names: the netlist is flat and its devices are renumbered. The break is then found by
+its terminal nets: the block's schematic view (the one that LVS compared, named by the cell's
+`schematic` in signoff/albanc.toml) is flattened with the extraction's net names (an inner net n of
+instance XV1 is xv1_n, a port keeps its parent's net), and every extracted device of the same model on
+the same nets (a MOS's drain and source either way round) is a piece of the schematic device: all the
+pieces are broken together, behind one probe. Their total size must be the schematic device's (MOS:
+W times m, within 1%; MIM: area), or the break is refused. CoreMap below does this, for sat.py and
+noise.py too. The VR buffer's loops stay in its schematic.
+
 Prints pm_<instance>_<loop>_deg, pm_min_deg, vr_level_ugf_khz, main_gm_db and main_t_max.
 Exits non-zero when a simulation fails or a loop can't be found or measured.
 """
@@ -31,6 +41,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -61,6 +72,225 @@ def env(name):
     return value
 
 
+# ---- The drawn core: its schematic devices in the extracted netlist (used by sat.py and noise.py too) ----
+CORE = "albanc_core"         # the drawn block, a leaf cell of signoff/albanc.toml
+CORE_PATH = "xcore"          # its instance in albanc (spice/albanc.spice)
+CONFIG = "signoff/albanc.toml"
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+            ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
+
+
+class MapError(Exception):
+    """A schematic device that is not in the extracted netlist, or not whole."""
+
+
+class Device:
+    """One leaf device: its path (instance names joined by dots, lower case), model, nets and sizes."""
+
+    def __init__(self, path, model, nets, params):
+        self.path, self.model, self.nets, self.params = path, model, nets, params
+
+    def key(self):
+        """What LVS matches: the model and the nets (a MOS's drain and source either way round)."""
+        if self.model in MOS:
+            drain, gate, source, body = self.nets
+            return (self.model, tuple(sorted((drain, source))), gate, body)
+        return (self.model, tuple(self.nets))
+
+    def size(self):
+        """Total MOS width (w is over all fingers; m multiplies) or MIM area, in m or m2."""
+        need = ("w",) if self.model in MOS else ("w", "l") if self.model == "cap_cmim" else None
+        if need is None:
+            raise MapError(f"{self.path}: no size rule for model {self.model}")
+        if any(k not in self.params for k in need):
+            raise MapError(f"{self.path}: no value for {' or '.join(need)} ({self.model})")
+        area = self.params["w"] * (self.params["l"] if self.model == "cap_cmim" else 1.0)
+        return area * self.params.get("m", 1.0)
+
+
+def spice_lines(text):
+    """Logical lines of a netlist: continuations joined, comment lines and inline comments ($ ;) dropped."""
+    out = []
+    for raw in text.splitlines():
+        line = "" if raw.lstrip().startswith("*") else re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        elif line.strip():
+            out.append(line.strip())
+    return out
+
+
+def number(text, params):
+    """A SPICE value (1.5u, 10Meg) or a {expression} over PARAMS, as a float."""
+    def token(match):
+        word = match[0].lower()
+        if word[0].isalpha() or word[0] == "_":
+            if word not in params:
+                raise MapError(f"unknown parameter '{word}' in '{text}'")
+            return repr(params[word])
+        digits = re.match(r"(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?", word)
+        rest = word[digits.end():]
+        scale = next((factor for suffix, factor in SUFFIXES if rest.startswith(suffix)), 1.0)
+        return repr(float(digits[0]) * scale)
+
+    body = text.strip().strip("{}'")
+    expr = re.sub(r"[A-Za-z_]\w*|(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?[A-Za-z]*", token, body)
+    if re.search(r"[^0-9eE.+\-*/() ]", expr):
+        raise MapError(f"can't evaluate '{text}'")
+    return float(eval(expr, {"__builtins__": {}}, {}))  # digits and operators only, checked above
+
+
+def subckts(text):
+    """{name: (ports, defaults, [words of each element line])} of every .subckt in TEXT, lower case."""
+    found, current = {}, None
+    for line in spice_lines(text):
+        words = line.lower().replace(" = ", "=").split()
+        if words[0] == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w and w != "params:"]
+            defaults = dict(w.split("=", 1) for w in words[2:] if "=" in w)
+            current = found[words[1]] = (ports, defaults, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current[2].append(words)
+    return found
+
+
+def flatten(cells, name, nets=None, params=None, prefix="", path=""):
+    """Leaf devices below .subckt NAME, with nets named as an extraction names them: a port takes its
+    parent's net, an inner net n of instance X1 becomes x1_n (x1/n), nested as x1_x2_n."""
+    ports, defaults, body = cells[name]
+    scope = {}
+    for key, text in defaults.items():
+        scope[key] = number(text, scope)
+    scope.update(params or {})
+    mapping = dict(zip(ports, nets)) if nets else {port: port for port in ports}
+
+    def net(node):
+        return mapping.get(node, node if node in ("0", "gnd") else prefix + node)
+
+    for words in body:
+        given = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, text = word.split("=", 1)
+                try:
+                    given[key] = number(text, scope)
+                except (MapError, ValueError, SyntaxError, ZeroDivisionError):
+                    pass  # a string or a model parameter the map has no use for
+        nodes = [w for w in words[1:] if "=" not in w]
+        if words[0][0] == "x":
+            model, nodes = nodes[-1], nodes[:-1]
+        else:  # a primitive: R, C, V, ... (the extraction's parasitic capacitors)
+            model, nodes = words[0][0], nodes[:2]
+        if model in cells:
+            yield from flatten(cells, model, [net(n) for n in nodes], given, f"{prefix}{words[0]}_", f"{path}{words[0]}.")
+        else:
+            yield Device(f"{path}{words[0]}", model, [net(n) for n in nodes], given)
+
+
+def is_flat(cells):
+    """True when the netlist's albanc_core instantiates no subcircuit that the netlist defines."""
+    if CORE not in cells:
+        raise MapError(f"the netlist that ran has no .subckt {CORE}")
+    return not any(words[0][0] == "x" and [w for w in words if "=" not in w][-1] in cells for words in cells[CORE][2])
+
+
+def core_schematic(root=ROOT):
+    """The core's schematic view as LVS compared it: the files of the cell's `schematic` key in CONFIG."""
+    try:
+        config = tomllib.loads((root / CONFIG).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MapError(f"can't read {CONFIG}: {error}")
+    cells = [cell for cell in config.get("cell", []) if cell.get("name") == CORE]
+    if len(cells) != 1 or not cells[0].get("schematic"):
+        raise MapError(f"{CONFIG} has no [[cell]] {CORE} with a schematic")
+    files = cells[0]["schematic"]
+    texts = []
+    for name in [files] if isinstance(files, str) else files:
+        try:
+            texts.append((root / name).read_text())
+        except OSError as error:
+            raise MapError(f"can't read the core's schematic view {name}: {error} (make layout writes it)")
+    return "\n".join(texts)
+
+
+def netlist_text(folder):
+    """The netlist that a deck ran: FOLDER's run.sp and the netlist files it includes (not the kit's)."""
+    texts, seen, queue = [], set(), [Path(folder) / "run.sp"]
+    while queue:
+        path = queue.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise MapError(f"can't read the netlist {path}: {error}")
+        texts.append(text)
+        for name in re.findall(r"(?im)^\.include\s+\"?([^\s\"]+)", text):
+            inc = Path(name) if Path(name).is_absolute() else Path(folder) / name
+            if inc.suffix in (".spice", ".sp", ".cir") and inc.exists() and "libs.tech" not in str(inc):
+                queue.append(inc)
+    return "\n".join(texts)
+
+
+class CoreMap:
+    """The core's schematic devices and their pieces in the extracted netlist, matched by model and nets."""
+
+    def __init__(self, schematic_text, extracted_text):
+        schematic, extracted = subckts(schematic_text), subckts(extracted_text)
+        for cells, view in ((schematic, "schematic view"), (extracted, "extracted netlist")):
+            if CORE not in cells:
+                raise MapError(f"the {view} has no .subckt {CORE}")
+        self.schematic = {d.path: d for d in flatten(schematic, CORE)}
+        self.extracted = {d.path: d for d in flatten(extracted, CORE)}
+        self.by_key, self.schematic_by_key = {}, {}
+        for devices, index in ((self.extracted, self.by_key), (self.schematic, self.schematic_by_key)):
+            for device in devices.values():
+                if device.model in MOS or device.model == "cap_cmim":
+                    index.setdefault(device.key(), []).append(device)
+
+    def device(self, path):
+        path = path.lower()
+        if path not in self.schematic:
+            raise MapError(f"no device {path} in the schematic view of {CORE}")
+        return self.schematic[path]
+
+    def pieces(self, path):
+        """The extracted devices that make up schematic device PATH, and the schematic devices that
+        share its nets (parallel devices, which LVS merges and no net can tell apart)."""
+        device = self.device(path)
+        key = device.key()
+        found, twins = self.by_key.get(key, []), self.schematic_by_key.get(key, [device])
+        where = " ".join(device.nets)
+        if not found:
+            raise MapError(f"{path} ({device.model} on {where}): no extracted device of that model on those nets")
+        want, got = sum(d.size() for d in twins), sum(d.size() for d in found)
+        if abs(got - want) > 0.01 * want:
+            raise MapError(f"{path} ({device.model} on {where}): the extracted pieces {', '.join(d.path for d in found)} "
+                           f"add up to {got:.4g} where the schematic has {want:.4g}")
+        if device.model in MOS:
+            lengths = {round(d.params.get('l', 0) * 1e9) for d in found + twins}
+            if len(lengths) != 1:
+                raise MapError(f"{path}: its pieces' lengths {sorted(lengths)} nm differ from the schematic's")
+        return found, twins
+
+    def owner(self, name):
+        """The schematic devices (joined by '+') whose piece extracted device NAME is, or None."""
+        device = self.extracted.get(name.lower())
+        if device is None:
+            return None
+        twins = self.schematic_by_key.get(device.key())
+        return "+".join(sorted(d.path for d in twins)) if twins else None
+
+
+def is_dummy(device):
+    """A MOS with every terminal on one net: a dummy, which LVS drops and which carries no current."""
+    return device.model in MOS and len(set(device.nets)) == 1
+
+
 def breaks(path):
     """[(loop name, pin, device)] from the block's `* loop break:` comments."""
     found = []
@@ -83,20 +313,59 @@ def subckt(text, name):
     return match[0]
 
 
-def probed(body, name, pin, device):
-    """The subcircuit's text renamed NAME_t, with DEVICE's PIN cut from its node and driven by the probe."""
-    lines = body.split("\n")
+def locate(cells, cmap, name, instance, pin, device):
+    """Where a break goes: (subcircuit to copy, its instance path below XDUT, [(device, terminal
+    position)], the net that the break cuts, what is broken, in words)."""
+    inside_core = instance == CORE_PATH or instance.startswith(CORE_PATH + ".")
+    if cmap is None or not inside_core:
+        body = subckt_lines(cells, name)
+        for words in body:
+            if words[0] == device.lower():
+                return name, instance, [(words[0], pin)], words[1 + pin], f"{device} (by name)"
+        fail(f"no device {device} in .subckt {name}")
+    path = ".".join(instance.split(".")[1:] + [device]).lower()
+    try:
+        found, twins = cmap.pieces(path)
+    except MapError as error:
+        fail(f"loop break at {['drain', 'gate', 'source', 'body'][pin] if device.lower().startswith('xm') else 'pin ' + str(pin)} "
+             f"of {path} on the extracted core: {error}")
+    net = cmap.device(path).nets[pin]
+    cuts = []
+    for piece in found:
+        if piece.model in MOS and pin in (1, 3):
+            spots = [pin]
+        else:
+            spots = [k for k, n in enumerate(piece.nets) if n == net]
+        if len(spots) != 1:
+            fail(f"loop break at {path}: extracted device {piece.path} has net {net} on {len(spots)} terminals")
+        cuts.append((piece.path, spots[0]))
+    shared = f", with {', '.join(d.path for d in twins if d.path != path)} on the same nets" if len(twins) > 1 else ""
+    return CORE, CORE_PATH, cuts, net, f"{path} as extracted: {', '.join(p for p, _ in cuts)}{shared}"
+
+
+def subckt_lines(cells, name):
+    if name not in cells:
+        fail(f"no .subckt {name} in the netlist")
+    return cells[name][2]
+
+
+def probed(body, name, cuts, node):
+    """The subcircuit's text renamed NAME_t, each cut device's terminal moved from NODE to NODE_t, and the
+    probe (a 0 V source and a current source) between them."""
+    lines, todo, first = body.split("\n"), dict(cuts), None
     for k, line in enumerate(lines):
         words = line.split()
-        if words and words[0].lower() == device.lower():
-            node = words[1 + pin]
-            words[1 + pin] = node + "_t"
+        if words and words[0].lower() in todo:
+            spot = 1 + todo.pop(words[0].lower())
+            if words[spot].lower() != node.lower():
+                fail(f"{words[0]} in .subckt {name}: terminal {spot - 1} is {words[spot]}, not {node}")
+            words[spot] = node + "_t"
             lines[k] = " ".join(words)
-            lines.insert(k + 1, f"vtian {node}_t {node} dc 0 ac {{1-tian}}")
-            lines.insert(k + 2, f"itian 0 {node}_t dc 0 ac {{tian}}")
-            text = "\n".join(lines)
-            return re.sub(rf"(?im)^(\.subckt\s+){name}\b", rf"\1{name}_t", text), node
-    fail(f"no device {device} in .subckt {name}")
+            first = k if first is None else first
+    if todo or first is None:
+        fail(f"devices {', '.join(todo)} not found in .subckt {name}")
+    lines[first + 1:first + 1] = [f"vtian {node}_t {node} dc 0 ac {{1-tian}}", f"itian 0 {node}_t dc 0 ac {{tian}}"]
+    return re.sub(rf"(?im)^(\.subckt\s+){name}\b", rf"\1{name}_t", "\n".join(lines))
 
 
 def retarget(text, parent, instance, child):
@@ -147,30 +416,47 @@ def unity_gain(freq, t):
 
 
 def main():
-    netlist = Path(env("SIGNOFF_NETLIST")).read_text()
+    netlist_file = env("SIGNOFF_NETLIST")
+    netlist = Path(netlist_file).read_text()
     header = env("SIGNOFF_HEADER")
     folder = Path(env("SIGNOFF_DIR"))
-    levels = (ROOT / "spice/core.spice").read_text() + "\n" + (ROOT / "spice/albanc.spice").read_text()
+    cells = subckts(netlist)
+    try:
+        cmap = CoreMap(core_schematic(), netlist) if is_flat(cells) else None
+    except MapError as error:
+        fail(f"the extracted core: {error}")
+    # The level above the leaf cells; the cells themselves (the core too) come from the netlist.
+    levels = (ROOT / "spice/albanc.spice").read_text()
     whole = netlist + "\n" + levels
+    cells.update({k: v for k, v in subckts(levels).items() if k not in cells})
+    # The level above must fit the cells that ran: a core whose ports changed since it was drawn (its
+    # extracted netlist is the drawing's) makes ngspice refuse every deck below with no better word.
+    for words in cells["albanc"][2]:
+        target = [w for w in words if "=" not in w][-1]
+        if words[0][0] == "x" and target in cells and len([w for w in words[1:] if "=" not in w]) - 1 != len(cells[target][0]):
+            fail(f"spice/albanc.spice connects {len([w for w in words[1:] if '=' not in w]) - 1} nets to {words[0]} "
+                 f"({target}), whose netlist has {len(cells[target][0])} ports: is the drawn core older than its "
+                 f"schematic? (make layout)")
     fixture = re.sub(r"(?im)^\.include\s+spice/\S+\s*$", "", (ROOT / "bench/fixture.spice").read_text())
     results, main_gm, main_max, level_ugf = {}, None, None, None
+    print(f"loops: the core is {'extracted (breaks found by their nets)' if cmap else 'its schematic (breaks by name)'}")
     for path, name, instances in BLOCKS:
         for loop, pin, device in breaks(path):
             for instance in instances:
-                child, node = probed(subckt(whole, name), name, pin, device)
-                parts = [child]
-                below, path_up = name, instance.split(".")
+                target, owner_path, cuts, node, what = locate(cells, cmap, name, instance, pin, device)
+                parts = [probed(subckt(whole, target), target, cuts, node)]
+                below, path_up = target, owner_path.split(".")
                 while below != "albanc":
                     parent = PARENTS[below]
                     owner = path_up.pop()
                     parts.append(retarget(whole, parent, owner, below))
                     below = parent
                 label = f"{instance.replace('xcore.', '').replace('xcore', 'core')}_{loop}".lower()
-                probe = ".".join(["xdut", *instance.split(".")])
+                probe = ".".join(["xdut", *owner_path.split(".")])
                 deck = folder / f"loop_{label}.sp"
                 deck.write_text("\n".join([
-                    f"* loops: {label}, broken at {['drain', 'gate', 'source', 'body'][pin] if device.lower().startswith('xm') else 'pin ' + str(pin)} of {device}",
-                    f'.include "{header}"', f'.include "{env("SIGNOFF_NETLIST")}"', levels, *parts,
+                    f"* loops: {label}, broken at {['drain', 'gate', 'source', 'body'][pin] if device.lower().startswith('xm') else 'pin ' + str(pin)} of {what}",
+                    f'.include "{header}"', f'.include "{netlist_file}"', levels, *parts,
                     fixture.replace(" albanc\n", " albanc_t\n"),
                     ".param code=7 rs=100k tian=0",
                     "VPIX pix 0 dc 0.75", "VPIXB pixb 0 dc 0.75",
@@ -180,6 +466,7 @@ def main():
                     "alterparam tian=1", "reset", f"ac dec 40 {START_HZ.get((name, loop), 10.0):g} 1e10",
                     f"wrdata {folder}/loop_{label}_i.txt v({probe}.{node}_t) i(v.{probe}.vtian)",
                     ".endc", ".end", ""]))
+                print(f"loops: {label} broken at {what}")
                 done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
                 (folder / f"loop_{label}.log").write_text(done.stdout + done.stderr)
                 if done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):

@@ -22,9 +22,14 @@ bench does not print it yet).
 modes (design review R3, R4, R12): the mode decks of bench/modes/ at the five locked corners; each
 prints its figures and outcome_pass.
 
+Netlists: as the configuration gives them (a drawn cell is simulated extracted, as the sign-off
+judges it), or with --schematic every cell's schematic; the record names which cells were which.
+
 Exit status: 0 when every run ran and gave its figures, whatever they are (a missed row is recorded,
-not fatal); 1 when a run failed, a figure that a row or the record needs is missing, or signoff could
-not be run; the record is still written, with those runs listed as failures. 2 on a usage error.
+not fatal); 1 when a run failed, a figure that a row or the record needs is missing, signoff could
+not be run, or a file under spice/, bench/, signoff/ or build/layout/ changed while the runs went on
+(the record says so); the record is still written, with those runs listed as failures. 2 on a usage
+error. --mos and --to make a partial record elsewhere while working on the script.
 """
 import argparse
 import datetime
@@ -168,7 +173,8 @@ def write_corner_config(points):
 class Runs:
     """Figures of every run of one `signoff sim` call, by (bench, folder), and the runs that failed."""
 
-    def __init__(self):
+    def __init__(self, schematic=False):
+        self.schematic = schematic  # --schematic: signoff simulates schematics where a layout exists
         self.figures = {}  # (bench, folder) -> {name: value}
         self.errors = []  # (bench, folder or corner, message)
         self.seconds = 0.0
@@ -177,11 +183,12 @@ class Runs:
 
 def signoff_sim(runs, config, benches, corners, out, jobs, samples=0):
     """One `signoff sim` call; its runs' figures go into `runs`, its failures into runs.errors."""
+    flag = ["--schematic"] if runs.schematic else []
     command = [SIGNOFF, "sim", config, *benches, "--corner", ",".join(corners), "--samples", str(samples),
-               "-j", str(jobs), "--out", str(out)]
+               "-j", str(jobs), "--out", str(out), *flag]
     shown = ["signoff", "sim", config, *benches, "--corner", "<%d corners>" % len(corners)
              if len(corners) > 6 else ",".join(corners), "--samples", str(samples), "-j", str(jobs),
-             "--out", str(out)]
+             "--out", str(out), *flag]
     runs.commands.append(" ".join(shown))
     print("records.py: " + " ".join(shown), flush=True)
     start = time.monotonic()
@@ -244,40 +251,38 @@ def signoff_sim(runs, config, benches, corners, out, jobs, samples=0):
 # ---------------------------------------------------------------- judging
 
 def judge(rows, bench, name, value, corner, sample):
-    """(state, row names) for one figure at one point.
+    """(state, the rows that set it, each as "name bound") for one figure at one point.
 
-    A nominal run is judged by the rows without samples; a mismatch sample by every row of its figure
-    (signoff judges samples at the corners of a row with samples, typical when it names none).
-    state: 'miss' a row missed where it binds; 'offmc' a sample off those corners beyond the row's
-    limit; 'beyond' a row that binds at other corners only (or a stretch row) beyond its limit;
-    'met'; '' when no row judges the figure."""
-    states, names = [], []
+    A nominal run is judged by the rows without samples: 'miss' where the row binds (every corner, or
+    a corner it names), 'beyond' past the limit of a row that binds elsewhere only (a tt-only row at
+    another corner, or a stretch row), 'met', or 'metx' within a row that does not bind here.
+    A mismatch sample is judged by a row with samples where that row binds (its corners, typical
+    when it names none: 'miss'), and otherwise, off typical, by the limit of any row that binds at its
+    corner ('offmc': the review's off-typical mismatch, R10); '' when no row judges the figure."""
+    states = []
     for row in rows:
         if row.get("figure") != f"{bench}.{name}" or ("samples" in row and not sample):
             continue
         low, high = row.get("min"), row.get("max")
         ok = (low is None or value >= low) and (high is None or value <= high)
-        if "samples" in row:
-            scoped = corner in row.get("corners", ["tt"])
-        else:
-            scoped = "corners" not in row or corner in row["corners"]
-            if sample:
-                scoped = False
-        names.append(row["name"])
-        if ok:
-            states.append("met")
-        elif row.get("stretch"):
-            states.append("beyond")
-        elif scoped:
-            states.append("miss")
+        here = "corners" not in row or corner in row["corners"]
+        if row.get("stretch"):
+            state = "metx" if ok else "beyond"
+        elif "samples" in row:
+            binds = corner in row.get("corners", ["tt"])
+            state = ("met" if ok else "miss") if binds else ("met" if ok else "offmc")
         elif sample:
-            states.append("offmc")
+            state = ("met" if ok else "offmc") if here else ("metx" if ok else "beyond")
         else:
-            states.append("beyond")
-    for state in ("miss", "offmc", "beyond", "met"):
-        if state in states:
-            return state, names
-    return "", names
+            state = ("met" if ok else "miss") if here else ("metx" if ok else "beyond")
+        bound = " and ".join(b for b in (f"≥ {low}" if low is not None else "",
+                                         f"≤ {high}" if high is not None else "") if b)
+        states.append((state, f"{row['name']} {bound} {row.get('unit', '')}".strip()))
+    for state in ("miss", "offmc", "beyond", "met", "metx"):
+        which = [text for s, text in states if s == state]
+        if which:
+            return state, which
+    return "", []
 
 
 def limit_text(rows, bench, name):
@@ -310,7 +315,7 @@ def fmt(value):
     return f"{value:.2e}"
 
 
-MARK = {"miss": " ✗", "beyond": " ◦", "offmc": " ✗", "met": "", "": ""}
+MARK = {"miss": " ✗", "beyond": " ◦", "offmc": " ✗", "met": "", "metx": "", "": ""}
 
 
 def shown_figures(rows, bench, runs_of_bench):
@@ -332,6 +337,7 @@ class Record:
         self.rows = rows
         self.lines = []
         self.failures = []  # (kind, text)
+        self.tally = {}  # (section, bench.figure) -> [points judged by a binding row, missed, worst value]
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -355,16 +361,34 @@ class Record:
                             "corners" not in r or point["corner"] in r["corners"]) for r in self.rows):
                         self.failures.append(("missing", f"{bench} {point['label']}: no {name}"))
                     continue
-                state, rownames = judge(self.rows, bench, name, value, point["corner"], point.get("is_sample", False))
+                state, which = judge(self.rows, bench, name, value, point["corner"], point.get("is_sample", False))
                 row.append(fmt(value) + MARK[state])
+                if state in ("met", "miss", "offmc"):
+                    key = ("mismatch" if point.get("is_sample") else "nominal", f"{bench}.{name}")
+                    entry = self.tally.setdefault(key, [0, 0, []])
+                    entry[0] += 1
+                    if state != "met":
+                        entry[1] += 1
+                        excess = max(max(value - r.get("max", math.inf), r.get("min", -math.inf) - value)
+                                     for r in self.rows if r.get("figure") == f"{bench}.{name}")
+                        entry[2].append((excess, value, point["label"]))
                 if state in ("miss", "offmc", "beyond"):
-                    self.failures.append((state, f"{bench}.{name} = {fmt(value)} at {point['label']} "
-                                          f"({', '.join(rownames)}: {limit_text(self.rows, bench, name)})"))
+                    self.failures.append((state, f"{bench}.{name} = {fmt(value)} at {point['label']}: "
+                                          + "; ".join(which)))
             self.add("| " + " | ".join(row) + " |")
         shown = [f"`{n}`: {limit_text(self.rows, bench, n)}" for n in names if limit_text(self.rows, bench, n)]
         if limits and shown:
             self.add("", "Limits: " + "; ".join(shown) + ".")
         self.add("")
+
+    def glance(self):
+        """Lines of a table: for each figure that a binding row judges, how many points missed it."""
+        out = ["| figure | runs | judged where its row binds | missed | worst miss |", "|---|---|---|---|---|"]
+        for (section, figure), (judged, missed, worst) in sorted(self.tally.items(), key=lambda kv: kv[0][::-1]):
+            far = max(worst) if worst else None
+            out.append(f"| {figure} | {section} | {judged} | {missed} | "
+                       + (f"{fmt(far[1])} ({far[2]})" if far else "—") + " |")
+        return out + [""]
 
     def failure_list(self, errors):
         self.add("## Failures", "")
@@ -388,20 +412,67 @@ class Record:
         return total
 
 
-def header(kind, command, seconds, commands):
-    now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+def netlists(schematic):
+    """(short label, sentence) on the netlists that signoff simulates: a cell with a layout in CONFIG is
+    extracted unless --schematic; the rest are schematics."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True).stdout.strip() or "unknown"
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
-    except OSError:
-        head, dirty = "unknown", ""
-    tree = f"commit {head}" + (" with uncommitted changes in the tree" if dirty else "")
-    return [f"*Generated by `{command}` (`make {kind}`) on {now}: do not edit by hand; rerun the target.*", "",
-            f"Source: {tree}. Netlist: **schematic** (kit models through `signoff sim`, junction areas and "
-            f"estimated wire loads, no layout). Simulation time {seconds / 60:.1f} min. Calls:", "",
-            *[f"    {c}" for c in commands], ""]
+        data = tomllib.loads((ROOT / CONFIG).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        print(f"records.py: can't read {CONFIG}: {error}", file=sys.stderr)
+        sys.exit(1)
+    library = data.get("library", {})
+    keyed = {c.get("name"): c for c in data.get("cell", [])}
+    extracted, plain = [], []
+    for cell in library.get("cells", []):
+        layout = keyed.get(cell, {}).get("layout", library.get("layout", "")).replace("{cell}", cell)
+        (extracted if layout and not schematic else plain).append((cell, layout))
+    if not extracted:
+        return "schematic", ("**schematic** for every cell (" + ", ".join(c for c, _ in plain)
+                             + "), as the configuration's schematic keys give them")
+    label = "extracted " + ", ".join(c for c, _ in extracted) + "; schematic elsewhere"
+    return label, ("**extracted** " + ", ".join(f"{c} (from {l}, Magic's capacitance, no estimated wire "
+                                                f"loads)" for c, l in extracted)
+                   + "; **schematic** " + ", ".join(c for c, _ in plain)
+                   + " (as the configuration's schematic keys give them)")
+
+
+def fingerprint():
+    """Size and modification time of every file that the runs read, to notice a tree that moved."""
+    seen = {}
+    for folder in ("spice", "bench", "signoff", "build/layout"):
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and "__pycache__" not in path.parts and path.name != "pending":
+                stat = path.stat()
+                seen[str(path.relative_to(ROOT))] = (stat.st_size, stat.st_mtime_ns)
+    return seen
+
+
+def moved(before):
+    after = fingerprint()
+    return sorted(k for k in set(before) | set(after) if before.get(k) != after.get(k))
+
+
+def header(kind, command, seconds, commands, netlist, changed):
+    now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    def git(*words):
+        try:
+            return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        except OSError:
+            return ""
+    top = git("rev-parse", "--show-toplevel")
+    if not top or Path(top).resolve() != ROOT:
+        tree = f"a copy of the project at {ROOT}, outside a git work tree of its own (no commit known)"
+    else:
+        dirty = git("status", "--porcelain", "--untracked-files=no")
+        tree = f"commit {git('rev-parse', '--short', 'HEAD') or 'unknown'}" + (
+            " with uncommitted changes in the tree" if dirty else "")
+    lines = [f"*Generated by `{command}` (`make {kind}`) on {now}: do not edit by hand; rerun the target.*", "",
+             f"Source: {tree}. Netlists (kit models through `signoff sim`): {netlist}. Simulation time "
+             f"{seconds / 60:.1f} min. Calls:", "", *[f"    {c}" for c in commands], ""]
+    if changed:
+        lines += [f"**Not a coherent record: these files changed while the runs went on: {', '.join(changed)}. "
+                  "Rerun on a still tree.**", ""]
+    return lines
 
 
 # ---------------------------------------------------------------- make corners
@@ -411,7 +482,9 @@ def corners(args):
     (ROOT / WORK).mkdir(parents=True, exist_ok=True)
     points = pvt_points(args.mos)
     config = write_corner_config(points)
-    runs = Runs()
+    label, netlist = netlists(args.schematic)
+    before = fingerprint()
+    runs = Runs(args.schematic)
     # 1. codes, bw, peak at the 80 points and at tt.
     signoff_sim(runs, config, ["codes", "bw", "peak"], ["tt"] + [p["name"] for p in points],
                 WORK / "corners" / "pvt", args.jobs)
@@ -438,9 +511,10 @@ def corners(args):
                 samples=args.samples)
     have_idc = any("idc_x1_ua" in f for (b, _), f in runs.figures.items() if b == "startup")
     dc_name = "idc_x1_ua" if have_idc else "shift_100k_mv"
+    changed = moved(before)
 
     rec = Record(rows)
-    rec.add("# Corners and mismatch (schematic)", "",
+    rec.add(f"# Corners and mismatch ({label})", "",
             "PVT: every MOS corner (tt ss ff sf fs) × rppd (bcs 234, wcs 286 Ω/sq) × MIM (bcs −10%, wcs "
             "+10%) × −20 and 85 °C × 1.08 and 1.32 V: 80 points, as corners of a configuration that this "
             "script generates (build/records/corners.toml, which includes signoff/albanc.toml), with the "
@@ -492,22 +566,40 @@ def corners(args):
     total = rec.failure_list(runs.errors)
     partial = args.mos != MOS
     command = ("python3 bench/records.py corners" + (" --full" if args.full else "")
+               + (" --schematic" if args.schematic else "")
                + f" --jobs {args.jobs} --samples {args.samples}"
                + (f" --mos {','.join(args.mos)}" if partial else ""))
-    top = header("corners", command, runs.seconds, runs.commands) + [
-        f"**Outcome:** {total} failures (binding rows missed, mismatch samples beyond their row's limit, "
-        "missing figures, runs that did not run); the list is at the end."
+    top = header("corners", command, runs.seconds, runs.commands, netlist, changed) + [
+        f"**Outcome:** {total} failures ({len(runs.errors)} of them runs that did not run, the rest binding "
+        "rows missed, mismatch samples beyond their row's limit and missing figures); the list is at the end."
         + (f" **Partial record: MOS corners {', '.join(args.mos)} only, {len(points)} points.**"
-           if partial else ""), ""]
+           if partial else ""), "",
+        "At a glance (nominal: the PVT points and the nominal runs of the mismatch corners; mismatch: the "
+        "samples, judged against the row's limit; the worst miss is the one farthest beyond it):", "",
+        *rec.glance()]
     target = args.to or "runs/corners.md"
     (ROOT / target).write_text("\n".join(top + rec.lines) + "\n")
     print(f"records.py: wrote {target} ({total} failures; {runs.seconds / 60:.1f} min of simulation)")
+    return finish(runs, changed, rec)
+
+
+def finish(runs, changed, rec):
+    """Exit status: 1 when a run did not run, a needed figure is missing or the tree moved, else 0."""
+    status = 0
+    missing = [text for kind, text in rec.failures if kind == "missing"]
+    if missing:
+        print(f"records.py: {len(missing)} needed figures missing: " + "; ".join(missing), file=sys.stderr)
+        status = 1
     if runs.errors:
         print(f"records.py: {len(runs.errors)} runs did not run or gave no figures:", file=sys.stderr)
         for e in runs.errors:
             print("  " + " ".join(e), file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    if changed:
+        print("records.py: files changed during the runs (the record says so): " + ", ".join(changed),
+              file=sys.stderr)
+        status = 1
+    return status
 
 
 def summary_lines(rows, bench, points, runs):
@@ -544,11 +636,14 @@ def mc_summary(rows, bench, points, runs, dc_name):
 def modes(args):
     rows = load_rows(CONFIG)
     (ROOT / WORK).mkdir(parents=True, exist_ok=True)
-    runs = Runs()
+    label, netlist = netlists(args.schematic)
+    before = fingerprint()
+    runs = Runs(args.schematic)
     benches = [m[0] for m in MODES]
     signoff_sim(runs, CONFIG, benches, LOCKED, WORK / "modes", args.jobs)
+    changed = moved(before)
     rec = Record(rows)
-    rec.add("# Mode runs of the design review (schematic)", "",
+    rec.add(f"# Mode runs of the design review ({label})", "",
             "Plain decks under bench/modes/, each driving the line from the pixel model (0.75 V, Rs, 1 ns "
             "edges) with the follower into its sampling load (bench/fixture.spice), at the five locked "
             "corners: tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, −20 °C, rppd and MIM wcs), slow_hot (ss, "
@@ -563,8 +658,10 @@ def modes(args):
             if figures is None:
                 states.append((corner, "did not run"))
             elif bench == "mode_leastline":
+                absent = [f"least_code{n}_pf" for n in range(8) if f"least_code{n}_pf" not in figures]
                 bad = [n for n, v in figures.items() if n.startswith("least_code") and v in (0, 99)]
-                states.append((corner, "fail: search out of range " + ", ".join(bad) if bad else "documented"))
+                states.append((corner, "fail: missing " + ", ".join(absent) if absent else
+                               "fail: search out of range " + ", ".join(bad) if bad else "documented"))
             elif "outcome_pass" not in figures:
                 states.append((corner, "no outcome printed"))
             elif figures["outcome_pass"] == 1:
@@ -618,25 +715,24 @@ def modes(args):
         rec.add("Runs that did not run or gave no figures:", "",
                 *[f"- {b} {w}: {t}" for b, w, t in runs.errors], "")
     rec.add(*([f"- {f}" for f in failed] or ["none"]), "")
-    top = header("modes", f"python3 bench/records.py modes --jobs {args.jobs}", runs.seconds, runs.commands)
+    top = header("modes", f"python3 bench/records.py modes --jobs {args.jobs}"
+                 + (" --schematic" if args.schematic else ""), runs.seconds, runs.commands, netlist, changed)
     title, body = rec.lines[:4], rec.lines[4:]
     table = ["| mode | review | outcome |", "|---|---|---|", *summary, ""]
     target = args.to or "runs/modes.md"
     (ROOT / target).write_text("\n".join(top + title + table + body) + "\n")
     print(f"records.py: wrote {target} ({len(failed)} mode runs not passed; "
           f"{runs.seconds / 60:.1f} min of simulation)")
-    if runs.errors:
-        print(f"records.py: {len(runs.errors)} runs did not run or gave no figures:", file=sys.stderr)
-        for e in runs.errors:
-            print("  " + " ".join(e), file=sys.stderr)
-        return 1
-    return 0
+    return finish(runs, changed, rec)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("record", choices=["corners", "modes"])
     parser.add_argument("--jobs", "-j", type=int, default=2, help="parallel simulations (default 2)")
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate schematics where a cell has a layout (default: as the configuration, "
+                             "extracted where drawn, as the sign-off judges)")
     parser.add_argument("--full", action="store_true", help="corners: thd and noise at all 80 points")
     parser.add_argument("--samples", type=int, default=30, help="corners: mismatch samples (default 30)")
     parser.add_argument("--to", help="write the record here (default runs/corners.md or runs/modes.md)")

@@ -11,12 +11,20 @@ For each MOS saved, the margin is |VDS| - |VDS,sat| at the run's last point. Pri
 and, as plain lines that carry no `name = number` figure, every device's VDS, VDS,sat and margin and
 the device that sets min_margin_mv.
 
+On the extracted core (a flat albanc_core in the netlist that ran), the core's MOS are the deck's
+numbered saves xcore.x<k>; each is named by its schematic device through loops.CoreMap (model and
+terminal nets, as LVS matched them; bench/sat.spice says how), judged in that device's group, and
+printed with both names. Dummies (every terminal on one net) are left out and counted. A core
+exclusion by schematic path takes every piece of that device. The deck's named VCII saves, for the
+schematic view, must then be absent, and each must still name a device of the core's schematic.
+
 Stops with a non-zero exit, and says why, when: a file is missing or unreadable; a saved device has
 no [vds] or [vdss]; a device that the deck saves is not in the netlist that ran (ngspice drops such a
 save without a word); a MOS of a group (from the netlist that ran) is neither saved nor excluded; an
-excluded device does not exist; the operating point needed ngspice's last resort (a transient
-operating point); a margin or the line moved more than 0.5 mV over the last 5 us (not a steady
-state).
+excluded device does not exist; an extracted MOS of the core that is no dummy has no schematic
+device, or a schematic device's pieces don't add up to it; the operating point needed ngspice's last
+resort (a transient operating point); a margin or the line moved more than 0.5 mV over the last 5 us
+(not a steady state).
 """
 import os
 import re
@@ -24,6 +32,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+from loops import CORE_PATH, CoreMap, MapError, core_schematic, is_dummy, is_flat, subckts as parse_subckts
+from loops import netlist_text as loops_netlist_text
 
 ROOT = Path(__file__).resolve().parent.parent
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -74,25 +85,17 @@ def logical_lines(text):
     return out
 
 
-def netlist_subckts():
+def netlist_text():
+    try:
+        return loops_netlist_text(folder)
+    except MapError as error:
+        fail(str(error))
+
+
+def netlist_subckts(text):
     """{subckt name: [(instance name, model or subckt name)]} from the netlist that ran."""
-    texts, seen, queue = [], set(), [folder / "run.sp"]
-    while queue:
-        path = queue.pop()
-        if path in seen:
-            continue
-        seen.add(path)
-        try:
-            text = path.read_text()
-        except OSError as error:
-            fail(f"can't read the netlist {path}: {error}")
-        texts.append(text)
-        for name in re.findall(r"(?im)^\.include\s+\"?([^\s\"]+)", text):
-            inc = Path(name) if Path(name).is_absolute() else folder / name
-            if inc.suffix in (".spice", ".sp", ".cir") and inc.exists() and "libs.tech" not in str(inc):
-                queue.append(inc)
     subckts, current = {}, None
-    for line in logical_lines("\n".join(texts)):
+    for line in logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt":
             current = words[1].lower()
@@ -142,7 +145,7 @@ def main():
         match = re.match(r"\*\s*exclude\s+(\S+)\s+(.+)", line)
         if match:
             excluded[match[1].lower()] = match[2].strip()
-        if line.lower().startswith("save "):
+        if line.lower().startswith("save ") and "{$" not in line:  # the numbered loop is checked below
             listed |= set(re.findall(r"@n\.xdut\.(\S+?)\.nsg13_lv_[np]mos\[vdss?\]", line.lower()))
 
     names, data = read_raw(folder / "sat.raw")
@@ -158,31 +161,81 @@ def main():
         match = re.fullmatch(r"(?:v\()?@n\.xdut\.(.+)\.nsg13_lv_[np]mos\[(vds|vdss)\]\)?", name)
         if match:
             saved.setdefault(match[1], {})[match[2]] = data[:, k]
-    # ngspice drops a `save` of a device that does not exist without a word: check the list here
-    gone = sorted(listed - set(saved))
-    if gone:
-        fail("saved in bench/sat.spice but not in sat.raw (no such device in the netlist that ran): " + ", ".join(gone))
     for path, vectors in saved.items():
         if set(vectors) != {"vds", "vdss"}:
             fail(f"{path}: [vds] and [vdss] are not both in sat.raw")
 
-    subckts = netlist_subckts()
-    every = {}
+    text = netlist_text()
+    subckts = netlist_subckts(text)
+    try:
+        cmap = CoreMap(core_schematic(ROOT), text) if is_flat(parse_subckts(text)) else None
+    except MapError as error:
+        fail(f"the extracted core: {error}")
+    core = CORE_PATH + "."
+    every, schematic_name, outside = {}, {}, set()
     for group, path in GROUPS.items():
-        for device in mos_below(subckts, group_cell(subckts, path), path):
-            every[device] = group
+        if cmap is None or not path.startswith(core):
+            for device in mos_below(subckts, group_cell(subckts, path), path):
+                every[device] = group
+    if cmap is not None:
+        # the extracted core: each MOS by its schematic device; dummies and the bank's switches are outside
+        dummies = 0
+        for piece in cmap.extracted.values():
+            if piece.model not in MOS:
+                continue
+            device = core + piece.path
+            owner = cmap.owner(piece.path)
+            if owner is None:
+                if not is_dummy(piece):
+                    fail(f"extracted MOS {device} (on {' '.join(piece.nets)}) is no piece of any schematic device of the core")
+                dummies += 1
+                outside.add(device)
+                continue
+            schematic_name[device] = " + ".join(core + o for o in owner.split("+"))
+            groups = {g for o in owner.split("+") for g, p in GROUPS.items() if (core + o).startswith(p + ".")}
+            if len(groups) > 1:
+                fail(f"extracted MOS {device} is a piece of {owner}, in more than one group")
+            if groups:
+                every[device] = groups.pop()
+            else:
+                outside.add(device)
+        for path in sorted(excluded):
+            if path.startswith(core):
+                try:
+                    pieces, _ = cmap.pieces(path[len(core):])
+                except MapError as error:
+                    fail(f"'* exclude {path}': {error}")
+                reason = excluded.pop(path)
+                for piece in pieces:
+                    excluded[core + piece.path] = f"{reason} ({path})"
+                    saved.pop(core + piece.path, None)  # the numbered saves take every piece; judge none of these
+        for path in sorted(p for p in listed if p.startswith(core)):
+            try:
+                cmap.device(path[len(core):])
+            except MapError as error:
+                fail(f"saved in bench/sat.spice for the schematic view: {error}")
+        listed = {p for p in listed if not p.startswith(core)}
+        print(f"the core is extracted: {sum(d.model in MOS for d in cmap.extracted.values())} MOS, "
+              f"{dummies} of them dummies (left out), {len(outside) - dummies} in the R1 bank's switches (no group)")
+    # ngspice drops a `save` of a device that does not exist without a word: check the list here
+    gone = sorted(listed - set(saved))
+    if gone:
+        fail("saved in bench/sat.spice but not in sat.raw (no such device in the netlist that ran): " + ", ".join(gone))
     for device in saved:
-        if device not in every:
+        if device not in every and device not in outside:
             fail(f"{device} is saved but is not a MOS of any group ({', '.join(GROUPS.values())})")
     for device in excluded:
         if device not in every:
             fail(f"'* exclude {device}' names no MOS of a group in the netlist that ran")
     missing = sorted(set(every) - set(saved) - set(excluded))
     if missing:
-        fail("MOS neither saved nor excluded in bench/sat.spice: " + ", ".join(missing))
+        more = (" (the extracted core's device numbers may run past the numbered saves' bound in bench/sat.spice)"
+                if cmap is not None and any(m.startswith(core) for m in missing) else "")
+        fail("MOS neither saved nor excluded in bench/sat.spice: " + ", ".join(missing) + more)
     both = sorted(set(saved) & set(excluded))
     if both:
         fail("MOS both saved and excluded in bench/sat.spice: " + ", ".join(both))
+    saved = {d: v for d, v in saved.items() if d in every}
 
     line = data[:, names.index("v(line)")]
     drift = np.ptp(line[tail])
@@ -190,15 +243,19 @@ def main():
         fail(f"the line moved {drift * 1e3:.2f} mV over the last {TAIL_S * 1e6:.0f} us: not a steady state")
 
     margins, least = {}, {}
-    print(f"{'device':28} {'VDS':>7} {'VDS,sat':>8} {'margin':>8}  (V, V, mV; at the run's end)")
-    for device in sorted(saved, key=lambda d: (list(GROUPS).index(every[d]), d)):
+    print(f"{'device':28} {'VDS':>7} {'VDS,sat':>8} {'margin':>8}  (V, V, mV; at the run's end; the schematic device of an extracted one)")
+    def order(device):  # by group, then schematic device, then piece number
+        number = re.search(r"(\d+)$", device)
+        return (list(GROUPS).index(every[device]), schematic_name.get(device, device), int(number[1]) if number else 0, device)
+
+    for device in sorted(saved, key=order):
         vds, vdss = np.abs(saved[device]["vds"]), np.abs(saved[device]["vdss"])
         margin = vds - vdss
         if np.ptp(margin[tail]) > DRIFT_V:
             fail(f"{device}: its margin moved {np.ptp(margin[tail]) * 1e3:.2f} mV over the last "
                  f"{TAIL_S * 1e6:.0f} us: not a steady state")
         margins[device] = margin[-1]
-        print(f"{device:28} {vds[-1]:7.3f} {vdss[-1]:8.3f} {margin[-1] * 1e3:8.1f}")
+        print(f"{device:28} {vds[-1]:7.3f} {vdss[-1]:8.3f} {margin[-1] * 1e3:8.1f}  {schematic_name.get(device, '')}")
         group = every[device]
         if group not in least or margin[-1] < margins[least[group]]:
             least[group] = device
@@ -206,7 +263,8 @@ def main():
         if group not in least:
             fail(f"group {group} has no saved device")
     worst = min(margins, key=margins.get)
-    print(f"least margin at xdut.{worst} ({margins[worst] * 1e3:.1f} mV)")
+    named = f", a piece of {schematic_name[worst]}" if worst in schematic_name else ""
+    print(f"least margin at xdut.{worst} ({margins[worst] * 1e3:.1f} mV{named})")
     for group in GROUPS:
         print(f"margin_{group}_mv = {margins[least[group]] * 1e3:.1f}")
     print(f"min_margin_mv = {margins[worst] * 1e3:.1f}")

@@ -26,21 +26,64 @@
 * Not in any group: the R1 bank's switches, the ctrl's kit cells and the bench's sampling switch
 * (switches and logic, in triode or off by design).
 *
+* The core (xdut.xcore) is drawn, and the sign-off simulates its extracted netlist: flat, with its
+* devices renumbered X0, X1, ... in no fixed order, so no save line can name them. The loop at the end
+* of the saves asks for [vds] and [vdss] of xdut.xcore.x<k> for every k below 4000, as either MOS
+* model; ngspice leaves those that are no device empty, and remzerovec drops them after the run. sat.py
+* then names each extracted MOS by its schematic device, as LVS matched them: the core's schematic view
+* (the cell's `schematic` in signoff/albanc.toml) is flattened with the extraction's net names (an
+* inner net B of XV1 is xv1_b, a port takes its parent's net), and an extracted MOS of the same model
+* on the same gate, body and drain and source (either way round) is a piece of that schematic device
+* (several pieces make one finger-split or m-split device; their widths must add up to W times m,
+* within 1%). So xcore.x217 on (Y1, xv1_b, VSS, VSS) is a piece of xcore.xv1.xmn2, and is judged in
+* group xv1. Every piece is judged on its own. A MOS with every terminal on one net is a dummy (LVS
+* drops it; it carries no current) and is left out; any other extracted MOS that no schematic device
+* owns stops sat.py. The named VCII saves below serve the schematic view (signoff sim --schematic),
+* where the core keeps its hierarchy; on the extracted core they are empty and dropped.
+*
 * Excluded by name (sat.py reads these lines: `* exclude <path below xdut>  <reason>`):
-* exclude xbias.xmnb3  triode by design: gate NBC, sets n3 = the units' VDS under their cascodes
-* exclude xbias.xmpb4  triode by design: gate PBC, sets VDD - V(p4), the PMOS units' VDS
-* exclude xbias.xms    start-up device: off in operation (VGS about -0.25 V), its VDS means nothing
+* exclude xbias.xmnb3  triode by design: gate NBC, sets n3 = the NMOS units' VDS under their cascodes
+* exclude xbias.xmpb4  triode by design: gate PBC, sets VDD - V(p4), the PMOS units' VSD
+* exclude xbias.xms    start-up device: off in operation, its VDS means nothing
+* exclude xbias.xmdl   leaker: a 0.15-0.5 uA pull-up of the no-reference detector node (gate on VSS), triode or not
+* exclude xbias.xmdn   switch: pulls the detector node to VSS while the reference runs (triode by design)
+* exclude xbias.xmcl   clamp: holds NBI at VSS only without a reference; off in operation
+* exclude xbias.xmpl   leaker: a 0.15-0.4 uA pull-up of PBI (gate on VSS) that holds PB at VDD without a reference
+* exclude xbias.xmp6b  series stack: with xmp6a one PMOS of four units in series (a quarter unit), inner device in triode by design
+* exclude xbias.xmp6c  series stack: as xmp6b
+* exclude xbias.xmp6d  series stack: as xmp6b
+* exclude xbias.xcc    MOS capacitor: compensation of the input loop at the IBIAS pin
 * exclude xbias.xcnb   MOS capacitor: NB's noise filter (drain, source and bulk on VSS)
 * exclude xbias.xcpb   MOS capacitor: PB's noise filter (on VDD)
 * exclude xbias.xcvby  MOS capacitor: VBY's noise filter
 * exclude xbias.xcvbx  MOS capacitor: VBX's noise filter
+* exclude xbias.xcpbw  MOS capacitor: PBW's decoupling (on VDD)
+* exclude xbias.xcyl   MOS capacitor: YL's noise filter
+* exclude xcore.xv1.xmps2  series stack: with xmps1 one PMOS of five units in series (the level shift's 2 uA), inner device in triode by design
+* exclude xcore.xv1.xmps3  series stack: with xmps1 one PMOS of five units in series (the level shift's 2 uA), inner device in triode by design
+* exclude xcore.xv1.xmps4  series stack: with xmps1 one PMOS of five units in series (the level shift's 2 uA), inner device in triode by design
+* exclude xcore.xv1.xmps5  series stack: with xmps1 one PMOS of five units in series (the level shift's 2 uA), inner device in triode by design
+* exclude xcore.xv1.xmnk2  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
+* exclude xcore.xv1.xmnk3  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
+* exclude xcore.xv1.xmnk4  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
+* exclude xcore.xv1.xmnk5  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
+* exclude xcore.xv2.xmps2  series stack: with xmps1 one PMOS of five units in series (the level shift's 2 uA), inner device in triode by design
+* exclude xcore.xv2.xmps3  series stack: with xmps1 one PMOS of five units in series (the level shift's 2 uA), inner device in triode by design
+* exclude xcore.xv2.xmps4  series stack: with xmps1 one PMOS of five units in series (the level shift's 2 uA), inner device in triode by design
+* exclude xcore.xv2.xmps5  series stack: with xmps1 one PMOS of five units in series (the level shift's 2 uA), inner device in triode by design
+* exclude xcore.xv2.xmnk2  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
+* exclude xcore.xv2.xmnk3  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
+* exclude xcore.xv2.xmnk4  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
+* exclude xcore.xv2.xmnk5  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
 * exclude xvr.xmrf     triode by design: the 1 MOhm resistor of NB's filter (gate on VDD, no DC current)
 * exclude xvr.xmcf     MOS capacitor: the NB filter's capacitor
 *
 * To add a device: one `save` line below with its [vds] and [vdss] (the path as in the netlist, lower
-* case, the PSP instance nsg13_lv_nmos or nsg13_lv_pmos), or an `* exclude` line above with the reason.
-* A MOS of a group that is in neither list, and a listed device that is not in the netlist that ran
-* (ngspice drops such a save without a word), stop sat.py with their names.
+* case, the PSP instance nsg13_lv_nmos or nsg13_lv_pmos), or an `* exclude` line above with the reason
+* (a core device by its schematic path: on the extracted core the exclusion takes all its pieces). A
+* MOS of a group that is in neither list, and a listed device that is not in the netlist that ran
+* (ngspice drops such a save without a word), stop sat.py with their names. On the extracted core a
+* new device of a VCII needs no line: the numbered saves take it, and its schematic name is found.
 .include bench/fixture.spice
 .param code=4 rs=10k ramp=0
 VPIX pix 0 dc 0.75
@@ -48,7 +91,7 @@ VPIXB pixb 0 dc 0.75
 .control
 set num_threads=1
 save v(line)
-* -- VCII #1 (xdut.xcore.xv1) --
+* -- VCII #1 (xdut.xcore.xv1), as the schematic view names its devices --
 save @n.xdut.xcore.xv1.xmp1.nsg13_lv_pmos[vds] @n.xdut.xcore.xv1.xmp1.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xv1.xmp1c.nsg13_lv_pmos[vds] @n.xdut.xcore.xv1.xmp1c.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xv1.xmn1.nsg13_lv_nmos[vds] @n.xdut.xcore.xv1.xmn1.nsg13_lv_nmos[vdss]
@@ -59,7 +102,7 @@ save @n.xdut.xcore.xv1.xmp3.nsg13_lv_pmos[vds] @n.xdut.xcore.xv1.xmp3.nsg13_lv_p
 save @n.xdut.xcore.xv1.xmp5.nsg13_lv_pmos[vds] @n.xdut.xcore.xv1.xmp5.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xv1.xmn5.nsg13_lv_nmos[vds] @n.xdut.xcore.xv1.xmn5.nsg13_lv_nmos[vdss]
 save @n.xdut.xcore.xv1.xmn6.nsg13_lv_nmos[vds] @n.xdut.xcore.xv1.xmn6.nsg13_lv_nmos[vdss]
-* -- VCII #2 (xdut.xcore.xv2) --
+* -- VCII #2 (xdut.xcore.xv2), as the schematic view names its devices --
 save @n.xdut.xcore.xv2.xmp1.nsg13_lv_pmos[vds] @n.xdut.xcore.xv2.xmp1.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xv2.xmp1c.nsg13_lv_pmos[vds] @n.xdut.xcore.xv2.xmp1c.nsg13_lv_pmos[vdss]
 save @n.xdut.xcore.xv2.xmn1.nsg13_lv_nmos[vds] @n.xdut.xcore.xv2.xmn1.nsg13_lv_nmos[vdss]
@@ -83,20 +126,36 @@ save @n.xdut.xvr.xmps.nsg13_lv_pmos[vds] @n.xdut.xvr.xmps.nsg13_lv_pmos[vdss]
 * -- bias (xdut.xbias) --
 save @n.xdut.xbias.xmnc0.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc0.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmn0.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn0.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmnf.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnf.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmnfs.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnfs.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmnc1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc1.nsg13_lv_nmos[vdss]
-save @n.xdut.xbias.xmpc2.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpc2.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmp2.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp2.nsg13_lv_pmos[vdss]
+save @n.xdut.xbias.xmnfp.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnfp.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmnps.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnps.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmp3.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp3.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmncb.nsg13_lv_nmos[vds] @n.xdut.xbias.xmncb.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmpcb.nsg13_lv_pmos[vds] @n.xdut.xbias.xmpcb.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmn4.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn4.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmn4d.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn4d.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmp6a.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp6a.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmp5.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp5.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmny.nsg13_lv_nmos[vds] @n.xdut.xbias.xmny.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmn7.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn7.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmnc7.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc7.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmp7.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp7.nsg13_lv_pmos[vdss]
 * -- follower (xdut.xfol) --
 save @n.xdut.xfol.xmf.nsg13_lv_nmos[vds] @n.xdut.xfol.xmf.nsg13_lv_nmos[vdss]
 save @n.xdut.xfol.xms.nsg13_lv_nmos[vds] @n.xdut.xfol.xms.nsg13_lv_nmos[vdss]
+* -- the extracted core (xdut.xcore, flat): every device number below 4000, either MOS model --
+let k = 0
+while k < 4000
+  set kk = $&k
+  save @n.xdut.xcore.x{$kk}.nsg13_lv_nmos[vds] @n.xdut.xcore.x{$kk}.nsg13_lv_nmos[vdss] @n.xdut.xcore.x{$kk}.nsg13_lv_pmos[vds] @n.xdut.xcore.x{$kk}.nsg13_lv_pmos[vdss]
+  let k = k + 1
+end
 tran 50n 20u
+remzerovec
 linearize
 set filetype=ascii
 write sat.raw

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Post-processing of the settle bench (settle.txt in $SIGNOFF_DIR).
 
-Columns: time and value, four times: V(LINE), V(LINEB) (bare line), ids of MP3 and of MN3C in VCII #1.
+Columns: time and value, four times: V(LINE), V(LINEB) (bare line), I(VPIX) and the current into the
+line's capacitor CLINE. The IP's current into LINE, X1's current (with the IP's own loading of the
+line), is the node's balance: I(CLINE) - I(RS), where RS's current from the pixel is -I(VPIX).
 For each edge (up at 1 us, down at 3 us) the 1% settling time is the last moment the line is more
 than 1% of the step (1 mV) from its final value (the mean of the 100 ns before the next edge).
 Prints t_bare_up_ns, t_up_ns, t_bare_down_ns, t_down_ns, ratio (the worse edge), overshoot_pct and
-peak_ix1_ua (the largest change of X1's current from its value before the edge).
+peak_ix1_ua (the largest change of X1's current, the IP's current into the line, from its value before
+the edge).
 Exits non-zero when the file is missing or unreadable, or a line never settles in its window.
 """
 import os
@@ -18,7 +21,7 @@ path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "settle.txt"
 try:
     data = np.loadtxt(path)
     t, line, bare = data[:, 0], data[:, 1], data[:, 3]
-    ix1 = data[:, 5] - data[:, 7]
+    ix1 = data[:, 7] + data[:, 5]  # I(CLINE) - I(RS), I(RS) = -I(VPIX): out of the IP into the line
 except (OSError, ValueError, IndexError) as error:
     sys.exit(f"settle.py: can't read {path}: {error}")
 STEP = 0.1

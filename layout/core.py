@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""albanc_core drawn: both VCIIs, C1, R2, the R1 bank and Y2's damping resistor, on IHP SG13G2.
+"""albanc_core drawn: both VCIIs (with their level shifts and bypass MIMs), C1, R2, the R1 bank and
+Y2's damping resistor, on IHP SG13G2.
 
     python3 layout/core.py [--out build/layout] [--png docs/layout.png]
 
@@ -9,12 +10,17 @@ kind, w, l, ng, m and net comes from there), makes each distinct device with the
 build/layout/albanc_core.gds, top cell albanc_core. No router or generator library: rows of
 devices, one routing channel under each row, hand-written paths.
 
-Floor plan, top to bottom (the ROWS table below): C1, then VCII #1 (sensor PMOS, sensor NMOS,
-Z buffer NMOS, Z buffer PMOS), VCII #2 in mirror order (so that the two VCIIs' matched rows face
-each other across the middle, and VCII #2's X2 rows sit over the resistors), the resistor rows
-(R1 and R2 units interleaved) and the R1 bank's switches. A row wider than ROW_MAX_W wraps; a
-matched cluster then wraps as pieces that are each common-centroid. Every port of the .subckt
-line comes out as a Metal4 trunk to the bottom edge, labelled there on Metal4 in the top cell.
+Floor plan, top to bottom (the ROWS table below): C1, then VCII #1 (sensor PMOS, cascodes and
+the level shift's PMOS stack, sensor NMOS, the level shift's resistor and NMOS stack, Z buffer
+NMOS, Z buffer PMOS), VCII #2 with its level-shift rows first and the rest in mirror order (so that
+VCII #2's rows that hold X2, buffer NMOS, sensor NMOS and PMOS, sit together right over the
+resistors that X2 feeds), the resistor rows (R1 and R2 units interleaved) and the R1 bank's
+switches. A row wider than ROW_MAX_W wraps; a matched cluster then wraps as pieces that are each
+common-centroid; a series stack is never cut. Each VCII's bypass MIM (CS, B to G) sits on Metal5
+and TopMetal1 over its own sensor NMOS rows, where B and G are. Every port of the .subckt line
+but the side ports (SIDE_PORTS: LINE) comes out as a Metal4 trunk to the bottom edge, labelled
+there on Metal4 in the top cell; a side port leaves on its Metal3 track at the nearer side edge,
+labelled there on Metal3.
 
 The schematic's wire-load estimates (cparasitic XCW_*) are not drawn: LVS refuses them as ideal
 elements, so core.py also writes build/layout/albanc_core.schematic.spice, the core's files less
@@ -27,7 +33,13 @@ Wiring, the same everywhere:
 - Metal3 tracks run along the channel, one per net, packed by the left-edge rule;
 - Metal4 trunks run up and down, one per net that leaves its row, joining its tracks;
 - C1 sits on Metal5 (bottom plate, Z1) and TopMetal1 (top plate, Y2C), reached by Via4 and
-  TopVia1 tabs at its lower edge, above the trunks of Z1 and Y2C.
+  TopVia1 tabs at its lower edge, above the trunks of Z1 and Y2C;
+- a bypass MIM's bottom plate (G) lands by a Via4 on G's trunk, which runs under the plate; its
+  top plate (B) reaches out by a TopMetal1 tab to a Metal5 island beside the plate, on B's trunk.
+  No other Via4 stands under a plate (checked), so the plates may cover any other trunk;
+- an rppd longer than RPPD_SEG_MAX (the level shift's 76 um) is drawn as straight series
+  segments side by side (LVS merges them by length; each joint adds two heads, +2.5% on the
+  level shift's 38.7 kOhm at tt).
 Wells and taps (kit notes): one NWell over each PMOS row and its ntap1 (on the PMOS bodies'
 net), ptap1 at the ends of every substrate row on the NMOS bodies' net, all joined by metal.
 """
@@ -62,9 +74,11 @@ STRIP_W = rule("M1_a")                    # source/drain strip extension, the PC
 STRIP_LAP = 0.10                          # the extension overlaps the strip inside the active
 SD_PITCH = rule("Cnt_a") + 2 * rule("Cnt_f")  # strip pitch less the gate length (0.38)
 RPPD_NEAR, RPPD_FAR = 0.25, 0.75          # rppd pins across the head (fraction of w): stubs 0.5 w apart
+RPPD_PIN_SPAN = 1.0                       # ...of at least this w: a narrower head's pads overhang it (Metal2 space)
+RPPD_SEG_MAX = 10.0                       # a longer rppd is drawn as series segments (about a MOS row's height)
 SD_PAD_Y = -0.55                          # source/drain Via1 centre under the active (below the fingers' 0.18 end)
 ELEM_GAP = 0.70                           # between neighbouring elements' outlines in a row
-ROW_MAX_W = 62.0                          # a row wraps past this width (C1 is about 53 um wide)
+ROW_MAX_W = 57.0                          # a row wraps past this width (C1 is about 53 um wide; 62 left two rows 63 um wide)
 CHAN_TOP = 1.10                           # row baseline to the first track's centre
 TRACK_W = 0.30                            # Metal3 track, under the wide-metal width (Mn_e_w 0.39)
 TRACK_PITCH = 0.60                        # track width + Metal3 space (0.21) with margin
@@ -91,6 +105,11 @@ TOP_TAB_W = 2.0                           # top-plate (TopMetal1) tab, over TM1_
 TOP_TAB_LAP = 1.0                         # the top tab overlaps the top plate
 ISLAND_W, ISLAND_H = 1.4, 1.6             # Metal5 island under the top tab: TopVia1 over, Via4 under
 TAB_VIA_Y = 0.30                          # Via4 centre above the tabs' lower end
+CS_VIA_IN = 1.0                           # a bypass MIM's bottom-plate Via4 inside the plate's right Metal5 edge
+CS_ISLAND_GAP = 0.6                       # the plate's Metal5 to its top-plate island (Metal5 space 0.21)
+CS_TRUNKS_APART = snap(CS_VIA_IN + CS_ISLAND_GAP + ISLAND_W / 2)  # G's trunk to B's (2.0)
+# the row that each VCII's bypass MIM (XCS, B to G) sits over: the sensor NMOS, which holds B and G
+BYPASS_ROW = {"XV1": "sensor_n", "XV2": "sensor_n"}
 TOPVIA_Y = 1.10                           # TopVia1 centre above the tabs' lower end
 
 # ---- Placement: clusters of units in rows (each a reason, as the netlist gives one per device) ----
@@ -104,23 +123,35 @@ VCII_CLUSTERS = {
     ],
     "sensor_p": [
         ("XMP1", "XMP3"), "sensor source and X source interdigitated: X's class-A bias copies the sensor's (X offset)",
-        ("XMP1C",), "sensor cascodes, beside the sources they sit on",
+    ],
+    "cascode_p": [
+        ("XMP1C",), "sensor cascodes, one row from the sources they sit on",
+        ("XMPS1", "XMPS2", "XMPS3", "XMPS4", "XMPS5"),
+        "level shift's source into B: a series stack, its units together and in order, B to VDD",
     ],
     "sensor_n": [
         ("XMN2", "XMN3"), "shunt and its copy into X interdigitated: beta and X's offset",
         ("XMN1", "XMN3C"), "common gate and X's cascode replica interdigitated: MN3's drain at Y's level",
     ],
+    "shift_n": [
+        ("XRS",), "level shift from B to G: its series segments side by side, in order from B",
+        ("XMNK1", "XMNK2", "XMNK3", "XMNK4", "XMNK5"),
+        "level shift's sink from G: a series stack, its units together and in order, G to VSS",
+    ],
     "zbuf_n": [
         ("XMN5", "XMN6"), "follower and FVF shunt units interleaved: Z's level, V(Z) - V(Y) against the other VCII",
     ],
 }
-# Rows top to bottom: (owner, group, kind). VCII #2 mirrors VCII #1 about the middle so that the
-# sensor and buffer rows of the two, which set V(Z2) - V(Y1), sit at equal distances from it, and
-# VCII #2's rows that hold X2 (buffer NMOS, sensor NMOS and PMOS) sit right over the resistor row
-# that X2 feeds (X2's node short).
+# Rows top to bottom: (owner, group, kind). VCII #2's buffer and sensor rows mirror VCII #1's about
+# the middle, so that the rows of the two that set V(Z2) - V(Y1) sit at like distances from it, and
+# VCII #2's rows that hold X2 (buffer NMOS, sensor NMOS and PMOS) sit together right over the
+# resistor row that X2 feeds (X2's node short); its level-shift rows (shift_n, cascode_p: B, G and
+# the cascodes' sources, none of them X2) go above its buffer, out of X2's way.
 ROWS = [
-    ("XV1", "sensor_p", "p"), ("XV1", "sensor_n", "n"), ("XV1", "zbuf_n", "n"), ("XV1", "zbuf_p", "p"),
-    ("XV2", "zbuf_p", "p"), ("XV2", "zbuf_n", "n"), ("XV2", "sensor_n", "n"), ("XV2", "sensor_p", "p"),
+    ("XV1", "sensor_p", "p"), ("XV1", "cascode_p", "p"), ("XV1", "sensor_n", "n"), ("XV1", "shift_n", "n"),
+    ("XV1", "zbuf_n", "n"), ("XV1", "zbuf_p", "p"),
+    ("XV2", "shift_n", "n"), ("XV2", "cascode_p", "p"), ("XV2", "zbuf_p", "p"), ("XV2", "zbuf_n", "n"),
+    ("XV2", "sensor_n", "n"), ("XV2", "sensor_p", "p"),
     ("", "strings", "n"),      # R1 and R2 units interleaved, R1's string from X2 (left) to VR
     ("XB", "switch_p", "p"),   # the bank's PMOS switches in the netlist's order: 4dR, 2dR, dR (next to VR)
     ("XB", "switch_n", "n"),   # their NMOS halves, in the same order under them
@@ -129,6 +160,11 @@ ROWS = [
 # trunks keep an empty pitch on either side: X2's wire is the bank's tau1 (Cx2 <= 30 fF, wires
 # 5-7 fF in the schematic's estimate), Y2, Y2C and Z1 load C1's path, Y1 and Z2 R2's ends.
 QUIET = {"X2", "Y2", "Y2C", "Z1", "Z2", "Y1"}
+# Ports that leave at the side, on a Metal3 track in the channel under the lowest row that they
+# reach, instead of on a trunk down to the bottom edge: the line (X1) sits in VCII #1's rows at the
+# top, and a trunk down the whole core put 100 fF of wire on it (25 fF of it beside PB's trunk),
+# against the schematic's 20 fF estimate.
+SIDE_PORTS = {"LINE"}
 R1_OWNER = "XB"      # R1's units: the rppd of the bank
 R2_OWNER = "XR2"     # R2's units
 CORE_CLUSTERS = {
@@ -290,9 +326,10 @@ class Element:
             out.append((x + GATE_X, self.strap_y0() + STRAP_H / 2, self.nets["g"]))
         elif g.kind == "rppd":
             (b0, b1) = g.heads
-            w = g.body[2] - g.body[0]
-            out.append((x + g.body[0] + RPPD_NEAR * w, (b0[1] + b0[3]) / 2, self.nets["r1"]))
-            out.append((x + g.body[0] + RPPD_FAR * w, (b1[1] + b1[3]) / 2, self.nets["r2"]))
+            w = max(g.body[2] - g.body[0], RPPD_PIN_SPAN)
+            x0 = (g.body[0] + g.body[2] - w) / 2
+            out.append((x + x0 + RPPD_NEAR * w, (b0[1] + b0[3]) / 2, self.nets["r1"]))
+            out.append((x + x0 + RPPD_FAR * w, (b1[1] + b1[3]) / 2, self.nets["r2"]))
         else:
             m = g.m1
             out.append((x + (m[0] + m[2]) / 2, (m[1] + m[3]) / 2, self.nets["tap"]))
@@ -379,12 +416,35 @@ class Cluster:
         return w + (2 * (elems[0].width() + ELEM_GAP) if self.dummies else 0)
 
 
+def split_long(d):
+    """An rppd longer than RPPD_SEG_MAX (the level shift's 76 um) is drawn as equal straight
+    segments in series, side by side in its row, joined through the channel; LVS merges series
+    resistors and compares the total length. Each joint adds two heads (about 140 Ohm at
+    w = 0.5 um), which the extracted netlist carries."""
+    k = -(-int(round(d.l * 1000)) // int(round(RPPD_SEG_MAX * 1000)))
+    seg = d.l / k
+    if abs(snap(seg) - seg) > 1e-9:
+        raise LayoutError(f"{d.path}: l = {d.l:g} um in {k} segments is off the 5 nm grid")
+    ends = [d.nets["r1"]] + [f"{d.path}.seg{j}" for j in range(1, k)] + [d.nets["r2"]]
+    out = []
+    for j in range(k):
+        p = netlist.Device(d.path, d.kind, {"r1": ends[j], "r2": ends[j + 1], "bn": d.nets["bn"]},
+                           d.w, seg, d.ng, d.unit, d.m)
+        p.piece = j
+        out.append(p)
+    return out
+
+
 def split_wide(devices):
     """A MOS wider than SPLIT_W is drawn as parallel pieces of even finger counts (same finger
     width), so that well and substrate taps can sit between them (latch-up, LU.a); LVS merges
-    parallel devices and compares the total width."""
+    parallel devices and compares the total width. A long rppd is drawn in series segments
+    (split_long)."""
     out = []
     for d in devices:
+        if d.kind == "rppd" and d.l > RPPD_SEG_MAX + 1e-9:
+            out += split_long(d)
+            continue
         pitch = d.l + SD_PITCH
         if d.kind not in ("nmos", "pmos") or d.ng * pitch <= SPLIT_W:
             out.append(d)
@@ -428,7 +488,10 @@ def plan_rows(devices, geos, sub_net, well_net):
             return None
         mos = seqs[0][0].kind in ("nmos", "pmos")
         n = sum(len(q) for q in seqs)
-        return Cluster([[unit(d) for d in q] for q in seqs], interdigitate, mos and (len(seqs) == 2 or n > 2), why)
+        cl = Cluster([[unit(d) for d in q] for q in seqs], interdigitate, mos and (len(seqs) == 2 or n > 2), why)
+        # a series stack (more than two devices) or a segmented rppd stays whole and in order
+        cl.series = len(seqs) > 2 or any(hasattr(d, "piece") and d.kind == "rppd" for q in seqs for d in q)
+        return cl
 
     for owner, group, kind in ROWS:
         clusters = []
@@ -529,6 +592,8 @@ def plan_rows(devices, geos, sub_net, well_net):
             n = 1
             while n < 64 and max(cl.width(p) for p in cl.pieces(n)) > room:
                 n += 1
+            if n > 1 and getattr(cl, "series", False):
+                raise LayoutError(f"a series cluster ({cl.why}) is wider than a row")
             for p in cl.pieces(n):
                 if len(st["row"].elems) > 1:
                     tap()
@@ -623,11 +688,16 @@ def build(out_dir, png):
     for name, c in cells.items():
         kind = name.split("_")[0] if not name.endswith("tap1") else name
         geos[name] = Geometry(c, kind)
-    c1s = [d for d in devices if d.kind == "cmim"]
+    # MIMs: C1 (the core's own) above the rows; each VCII's bypass CS over that VCII's sensor rows
+    c1s = [d for d in devices if d.kind == "cmim" and not d.owner]
     if len(c1s) != 1:
-        raise LayoutError(f"the core has {len(c1s)} cap_cmim, the floor plan draws one (C1)")
+        raise LayoutError(f"the core has {len(c1s)} cap_cmim of its own, the floor plan draws one (C1)")
     c1 = c1s[0]
     c1_geo = geos[cell_name("cmim", c1.w, c1.l, c1.ng)]
+    bypass = [d for d in devices if d.kind == "cmim" and d.owner]
+    for d in bypass:
+        if d.owner not in BYPASS_ROW:
+            raise LayoutError(f"{d.path}: no row of its VCII is named for a cap_cmim")
 
     rows, notes = plan_rows([d for d in drawn if d.kind != "cmim"], geos, sub_net, well_net)
 
@@ -649,13 +719,28 @@ def build(out_dir, png):
     for n in ports:
         if n not in net_rows:
             raise LayoutError(f"port {n} reaches no device")
+    # each bypass MIM's anchor: the first row of its VCII's sensor NMOS, which its plates' Via4 reach
+    anchor = {}
+    for d in bypass:
+        name = f"{d.owner}/{BYPASS_ROW[d.owner]}"
+        ks = [i for i, r in enumerate(rows) if r.name == name]
+        if not ks:
+            raise LayoutError(f"{d.path}: row {name} not found")
+        anchor[d.path] = ks[0]
+        for t in ("plus", "minus"):
+            if d.nets[t] not in net_rows:
+                raise LayoutError(f"{d.path}: its net {d.nets[t]} reaches no other device")
     spans, preferred = {}, {}
     for n, rs in net_rows.items():
         a, b = min(rs), max(rs)
         if n in (top_net, bot_net):
             a = -1
-        if n in ports:
+        if n in ports and n not in SIDE_PORTS:
             b = len(rows)
+        for d in bypass:
+            if n in (d.nets["plus"], d.nets["minus"]):
+                k = anchor[d.path]
+                a, b = min(a, k - 1), max(b, k)
         if a != b:
             spans[n] = (a, b)
             xs = [x for pins in row_pins for x, _, m in pins if m == n]
@@ -668,7 +753,40 @@ def build(out_dir, png):
     xt = snap(min(max(preferred[top_net], tab_lo), tab_hi))
     if abs(xt - xb) < C1_TABS_APART:
         xt = snap(xb + C1_TABS_APART if xb + C1_TABS_APART <= tab_hi else xb - C1_TABS_APART)
-    trunks = assign_trunks(spans, preferred, {bot_net: xb, top_net: xt}, x_lo + TRUNK_EDGE, x_lo + width - TRUNK_EDGE, QUIET)
+    fixed = {bot_net: xb, top_net: xt}
+    # each bypass MIM: its bottom plate (G) over its Via4 on G's trunk, 1 um inside the plate's
+    # right edge; its top plate (B) by a TopMetal1 tab to a Metal5 island right of the plate, on
+    # B's trunk; both trunks near their pins, clear of the trunks already fixed
+    cs_at = {}
+    for d in bypass:
+        g = geos[cell_name("cmim", d.w, d.l, d.ng)]
+        bnet, gnet = d.nets["plus"], d.nets["minus"]
+        lo = x_lo + (g.m5[2] - g.m5[0]) - CS_VIA_IN        # the plate stays inside the outline
+        hi = x_lo + width - TRUNK_EDGE - CS_TRUNKS_APART
+        want = snap(min(max((preferred[bnet] + preferred[gnet]) / 2, lo), hi))
+
+        def clear(x, n):
+            a, b = spans[n]
+            for m, x2 in fixed.items():
+                a2, b2 = spans[m]
+                if a <= b2 and a2 <= b and abs(x - x2) < TRUNK_PITCH * (2 if m in QUIET else 1) - 1e-6:
+                    return False
+            return True
+        for k in range(0, 400):
+            xg = snap(want + (k // 2 + 1) * TRUNK_PITCH / 2 * (1 if k % 2 else -1)) if k else want
+            if lo <= xg <= hi and clear(xg, gnet) and clear(xg + CS_TRUNKS_APART, bnet):
+                break
+        else:
+            raise LayoutError(f"{d.path}: no room for its plates' trunks")
+        fixed[gnet], fixed[bnet] = xg, snap(xg + CS_TRUNKS_APART)
+        cs_at[d.path] = (g, xg)
+    trunks = assign_trunks(spans, preferred, fixed, x_lo + TRUNK_EDGE, x_lo + width - TRUNK_EDGE, QUIET)
+    # side ports: out of the channel under their lowest row, toward the nearer edge
+    side = {}
+    for n in SIDE_PORTS & set(ports):
+        x = trunks.get(n, sum(x for pins in row_pins for x, _, m in pins if m == n) /
+                       sum(1 for pins in row_pins for _, _, m in pins if m == n))
+        side[n] = (max(net_rows[n]), x_lo if x < x_lo + width / 2 else x_lo + width)
 
     # ---- tracks in each channel ----
     chan = []
@@ -687,6 +805,8 @@ def build(out_dir, png):
             short = TRACK_MIN - (hi - lo)      # Metal3's least area (Mn.d)
             if short > 0:
                 lo, hi = lo - short / 2, hi + short / 2
+            if n in side and side[n][0] == i:  # the side port's track runs out to the edge
+                lo, hi = (side[n][1], hi) if side[n][1] == x_lo else (lo, side[n][1])
             ints.append((snap(lo), snap(hi), n))
         where, ntr = left_edge(ints, rule("Mn_b") + TRACK_SPACE_MARGIN, QUIET)
         chan.append((where, ntr, {n: (lo, hi) for lo, hi, n in ints}))
@@ -742,21 +862,71 @@ def build(out_dir, png):
     cv.box("TopVia1", xt, tab_y + TOPVIA_Y, tv, tv)
     cv.via("Metal4", "Metal5", xt, tab_y + TAB_VIA_Y)
 
-    # ---- trunks ----
-    def trunk_end(n, end):
-        a, b = spans[n]
-        if end == 0:
-            return tab_y + TAB_VIA_Y if a == -1 else track_y(a, n)
-        return y_bottom + VIA_PAD / 2 if b == len(rows) else track_y(b, n)
+    # ---- bypass MIMs over their VCIIs' sensor rows ----
+    attach = {bot_net: [tab_y + TAB_VIA_Y], top_net: [tab_y + TAB_VIA_Y]}
+    plates = [(c1_x + m5[0], c1_y + m5[1], c1_x + m5[2], c1_y + m5[3], c1.path)]
+    for d in bypass:
+        g, xg = cs_at[d.path]
+        bnet, gnet = d.nets["plus"], d.nets["minus"]
+        xb_ = snap(xg + CS_TRUNKS_APART)
+        r = rows[anchor[d.path]]
+        yv = snap(r.y + r.top() / 2)                 # both Via4 in the anchor row's body
+        cx = snap(xg + CS_VIA_IN - g.m5[2])          # plate's right Metal5 edge CS_VIA_IN right of G's via
+        cy = snap(yv - (g.m5[1] + g.m5[3]) / 2)      # plate centred on the vias' height
+        top.add(gdstk.Reference(g.cell, (cx, cy)))
+        plates.append((cx + g.m5[0], cy + g.m5[1], cx + g.m5[2], cy + g.m5[3], d.path))
+        cv.via("Metal4", "Metal5", xg, yv)           # bottom plate (G) straight down to its trunk
+        iy = snap(yv - TAB_VIA_Y)                    # island under the top tab, Via4 at yv
+        if xb_ - ISLAND_W / 2 - (cx + g.m5[2]) < CS_ISLAND_GAP - 1e-6:
+            raise LayoutError(f"{d.path}: its island is too near its plate")
+        cv.rect("Metal5", xb_ - ISLAND_W / 2, iy, xb_ + ISLAND_W / 2, iy + ISLAND_H)
+        cv.via("Metal4", "Metal5", xb_, yv)
+        tv = rule("TV1_a")
+        cv.box("TopVia1", xb_, iy + TOPVIA_Y, tv, tv)
+        tw = max(rule("TM1_a"), TOP_TAB_W)
+        cv.rect("TopMetal1", cx + g.tm1[2] - TOP_TAB_LAP, iy + TOPVIA_Y - tw / 2, xb_ + tw / 2, iy + TOPVIA_Y + tw / 2)
+        attach.setdefault(gnet, []).append(yv)
+        attach.setdefault(bnet, []).append(yv)
+    for i, p in enumerate(plates):
+        for q in plates[i + 1:]:
+            if p[0] < q[2] + CS_ISLAND_GAP and q[0] < p[2] + CS_ISLAND_GAP and p[1] < q[3] + CS_ISLAND_GAP and q[1] < p[3] + CS_ISLAND_GAP:
+                raise LayoutError(f"MIMs {p[4]} and {q[4]} overlap")
+        if p[0] < x_lo - 1e-6 or p[2] > x_lo + width + 1e-6:
+            raise LayoutError(f"{p[4]}: its plate leaves the rows' width")
+    for n in ports:
+        if n not in side:
+            attach.setdefault(n, []).append(y_bottom + VIA_PAD / 2)
 
+    # ---- trunks: from their highest to their lowest attachment (tracks, MIM vias, port pins) ----
     for n, x in trunks.items():
-        ya, yb = trunk_end(n, 0), trunk_end(n, 1)
-        cv.rect("Metal4", x - TRUNK_W / 2, yb - VIA_PAD / 2, x + TRUNK_W / 2, ya + VIA_PAD / 2)
+        ys = list(attach.get(n, []))
         for i in range(max(spans[n][0], 0), min(spans[n][1], len(rows) - 1) + 1):
             if n in chan[i][0]:
+                ys.append(track_y(i, n))
                 cv.via("Metal3", "Metal4", x, track_y(i, n))
+        if len(ys) < 2:
+            raise LayoutError(f"trunk of {n} joins {len(ys)} point")
+        cv.rect("Metal4", x - TRUNK_W / 2, min(ys) - VIA_PAD / 2, x + TRUNK_W / 2, max(ys) + VIA_PAD / 2)
+    # no Via4 but a plate's own under a bypass plate
+    v4 = LAYERS["Via4"]
+    for p in plates[1:]:
+        d = next(q for q in bypass if q.path == p[4])
+        for poly in top.polygons:
+            if (poly.layer, poly.datatype) != v4:
+                continue
+            (vx0, vy0), (vx1, vy1) = poly.bounding_box()
+            vx, vy = (vx0 + vx1) / 2, (vy0 + vy1) / 2
+            if p[0] <= vx <= p[2] and p[1] <= vy <= p[3] and abs(vx - trunks[d.nets["minus"]]) > 1e-6:
+                raise LayoutError(f"{d.path}: a Via4 of another net under its plate at {vx:.2f}, {vy:.2f}")
     # ---- port labels at the bottom ends of their trunks, on Metal4 ----
     for n in ports:
+        if n in side:
+            i, xe = side[n]
+            ty = track_y(i, n)
+            x0 = xe if xe == x_lo else xe - PIN_L
+            cv.rect("Metal3.pin", x0, ty - TRACK_W / 2, x0 + PIN_L, ty + TRACK_W / 2)
+            cv.label("Metal3", n, x0 + PIN_L / 2, ty)
+            continue
         x = trunks[n]
         cv.rect("Metal4.pin", x - TRUNK_W / 2, y_bottom, x + TRUNK_W / 2, y_bottom + PIN_L)
         cv.label("Metal4", n, x, y_bottom + PIN_L / 2)
@@ -805,7 +975,8 @@ def plot(top, png):
     ax.set_ylabel("um", fontsize=7)
     ax.tick_params(labelsize=6)
     ax.set_title(f"albanc_core as drawn (make layout: layout/core.py, the GDS before extraction), "
-                 f"{x1 - x0:.1f} x {y1 - y0:.1f} um: C1, VCII #1, VCII #2, R1 and R2, the bank's switches",
+                 f"{x1 - x0:.1f} x {y1 - y0:.1f} um: C1, VCII #1, VCII #2 (bypass MIMs over their sensors), "
+                 f"R1 and R2, the bank's switches",
                  fontsize=7)
     fig.tight_layout()
     fig.savefig(png)

@@ -5,37 +5,55 @@
 * Two copies in the core give GCM-2's negative capacitance, whatever the common sign of beta:
 * Active grounded capacitance multipliers from two VCIIs, section III.
 *
-* Current follower (Y to X): a flipped-voltage-follower current sensor. MN1 (gate VBY) holds Y at
-* VBY - VGS(MN1) = the bias's Y level (0.26 V at tt, an rppd level); MN2 takes every current that
-* enters Y, and MN3 copies MN2 into X. MN3C is a copy of MN1 on VBX, so MN3's drain sits at Y's level
-* and the copy is not skewed by channel-length modulation. MP3 feeds X with the class-A bias.
+* Current follower (Y to X): a flipped-voltage-follower current sensor with a level-shifted shunt
+* gate. MN1 (gate VBY) holds Y at VBY - VGS(MN1) = the bias's Y level (0.26 V at tt, an rppd level);
+* its drain B drives the shunt MN2's gate G through a level shift: RS with 2 uA through it puts G
+* 0.08 V under B (MPS feeds the 2 uA into B, MNK takes it out of G: both are stacks of five unit
+* devices, so they track), and CS bypasses RS above a few MHz. MN2 takes every current that enters Y
+* and MN3 copies it into X. MN3C is a copy of MN1 on VBX, so MN3's drain sits at Y's level and the
+* copy is not skewed by channel-length modulation. MP3 feeds X with the class-A bias.
 * Voltage buffer (X to Z): a flipped voltage follower. MN5's gate is X; MN6 shunts Z and gives the
 * low output resistance; MP5 sets the buffer's current.
-* Saturation (design review R13; design note on the VCII shunts): the shunts MN2, MN3 and MN6 are
-* 0.13 um long for their high threshold, so node B (and node A) clears Y (Z) plus VDS,sat of MN1
-* (MN5) while the shunt itself stays saturated at Y (Z). sat bench: every device of both VCIIs
-* saturated at the five corners, least margin 24 mV (schematic).
+* Saturation (design review R13; design note on the VCII shunts): the shift lets B sit above
+* G + VDS,sat(MN1) while MN2 (L = 0.25 um, moderate inversion) stays saturated at Y; MN6 is 0.13 um
+* long for its high threshold, so node A clears Z plus VDS,sat of MN5 while MN6 stays saturated at Z.
 *
-* Bias lines from albanc_bias: PB (PMOS unit source, 10 uA a unit), PBC (its cascode gate), VBY (the
-* sensor's gate) and VBX (the same level on a line of its own for X's cascode MN3C: X swings with the
-* line, and through MN3C's gate-drain capacitance it would move the sensor's filtered VBY).
 * Junction areas: as/ad/ps/pd are left out, so the kit's subcircuit computes them from w and ng.
 *
 * Instance parameters (architecture, VCII row; design review R7): ny, the sensor's and X's 10 uA
 * units (beta = 1 needs both equal); nz, the Z buffer's 10 uA units (even); wz5 and wz6, the width of
 * MN5 and MN6 per 20 uA (VCII #1's Z1 follows the line, VCII #2's Z2 sits at Y1's level, so they
-* want different splits of node A's headroom); xwp and xlp, the finger of X's PMOS source MP3.
-.subckt albanc_vcii Y X Z PB PBC VBY VBX VDD VSS ny=4 nz=8 wz5=2.5u wz6=3u xwp=8.5u xlp=2u
+* want different splits of node A's headroom); wcs, the side of the level shift's bypass MIM; wpx,
+* the width of MP1's and MP3's units on PBX: VCII #1 takes PBW (a PMOS unit of twice the width, from
+* the bias) and 17 um, so X1's source keeps its VDS,sat under the line's swing at 1.08 V hot (THD
+* row: -36.2 to -43.6 dB at slow_hot); VCII #2 takes PB and the 8.5 um unit.
+* Bias lines: PB (PMOS unit source, 10 uA a unit), PBX (MP1's and MP3's gate: PB or PBW), PBC
+* (the PMOS cascode gate), NB (the level shift's sink), VBY (the sensor's gate) and VBX (the same
+* level on a line of its own for X's cascode MN3C: X swings with the line, and through MN3C's
+* gate-drain capacitance it would move the sensor's filtered VBY).
+.subckt albanc_vcii Y X Z PB PBX PBC NB VBY VBX VDD VSS ny=4 nz=8 wz5=2.5u wz6=3u wcs=14u wpx=8.5u
 * loop break: sensor, gate of XMN2
 * loop break: buffer, gate of XMN6
 * -- Y sensor and X copy: ny units of 10 uA each --
-XMP1 B1 PB VDD VDD sg13_lv_pmos w=8.5u l=2u m={ny}  $ PMOS units (10 uA each, L = 2 um): the sensor's bias
+XMP1 B1 PBX VDD VDD sg13_lv_pmos w={wpx} l=2u m={ny}  $ PMOS units on PBX (10 uA each, L = 2 um): the sensor's bias; the same line and size as X's MP3, so X's bias equals the sensor's
 XMP1C B PBC B1 VDD sg13_lv_pmos w=10u l=0.5u m={ny}  $ cascode units: raise node B's resistance, the FVF loop gain gm2*R_B
 XMN1 B VBY Y VSS sg13_lv_nmos w=8u l=0.5u m={ny}  $ common gate at VBY, the VBY reference unit (10 uA a unit): Y = VBY - VGS = V(ny) of the bias; W = 8 um keeps VDS,sat near 0.14 V, so B - Y clears it at fast_hot
-XMN2 Y B VSS VSS sg13_lv_nmos w=1.5u l=0.13u m={ny}  $ shunt: L = 0.13 um for its high VT (0.36-0.50 V against 0.19-0.35 at 0.5 um), so B = VGS(MN2) clears Y + VDS,sat(MN1) while MN2 itself stays saturated at Y (design review R13)
-XMN3 XC B VSS VSS sg13_lv_nmos w=1.5u l=0.13u m={ny}  $ a copy of MN2: beta = 1 nominal and X's bias
+XMN2 Y G VSS VSS sg13_lv_nmos w=2u l=0.25u m={ny}  $ shunt, gate G: L = 0.25 um and W/L = 8 a unit, moderate inversion (VDS,sat 0.14-0.18 V under Y's 0.24-0.28 V); the 0.13 um shunt of the second cut's first try had 5 times its flicker share and beta's mismatch spread (design note on the VCII shunts)
+XMPS1 B PB ps1 VDD sg13_lv_pmos w=8.5u l=2u  $ level-shift current into B, 2 uA: five PMOS units in series (a fifth of a unit's current, tracking the units that MNK's stack copies); it leaves through RS and MNK, so MN1 and MN2 keep MP1's current
+XMPS2 ps1 PB ps2 VDD sg13_lv_pmos w=8.5u l=2u  $ second of five
+XMPS3 ps2 PB ps3 VDD sg13_lv_pmos w=8.5u l=2u  $ third of five
+XMPS4 ps3 PB ps4 VDD sg13_lv_pmos w=8.5u l=2u  $ fourth of five
+XMPS5 ps4 PB VDD VDD sg13_lv_pmos w=8.5u l=2u  $ fifth of five, source on VDD
+XMNK1 G NB nk1 VSS sg13_lv_nmos w=2u l=2u  $ level-shift sink at G, 2 uA: five NMOS units in series; its mismatch against MPS's stack reaches X
+XMNK2 nk1 NB nk2 VSS sg13_lv_nmos w=2u l=2u  $ second of five
+XMNK3 nk2 NB nk3 VSS sg13_lv_nmos w=2u l=2u  $ third of five
+XMNK4 nk3 NB nk4 VSS sg13_lv_nmos w=2u l=2u  $ fourth of five
+XMNK5 nk4 NB VSS VSS sg13_lv_nmos w=2u l=2u  $ fifth of five, source on VSS
+XRS B G VSS rppd w=0.5u l=76u  $ level shift: 2 uA through 40 kOhm puts G 0.08 V under B: MN1 keeps its VDS,sat at fast_hot while MP1C keeps its own at slow_hot
+XCS B G cap_cmim w={wcs} l={wcs}  $ bypass of the level shift (wcs: 0.3 pF for 4 units, 0.6 pF for 8, a few times MN2's and MN3's gates): G follows B at the sensor loop's frequencies
+XMN3 XC G VSS VSS sg13_lv_nmos w=2u l=0.25u m={ny}  $ a copy of MN2 on G: beta = 1 nominal and X's bias
 XMN3C X VBX XC VSS sg13_lv_nmos w=8u l=0.5u m={ny}  $ a copy of MN1 on VBX: holds MN3's drain at Y's level and cascodes X (Rx)
-XMP3 X PB VDD VDD sg13_lv_pmos w={xwp} l={xlp} m={ny}  $ PMOS units: X's class-A bias, equal to the sensor's; long L and low gm/ID for noise and Rx
+XMP3 X PBX VDD VDD sg13_lv_pmos w={wpx} l=2u m={ny}  $ PMOS units on PBX: X's class-A bias, equal to the sensor's (MP1); long L for noise and Rx; wpx sets VDS,sat: VCII #1's X swings with the line (0.67-0.83 V at 160 mVpp)
 * -- Z buffer: nz units of 10 uA --
 XMP5 A PB VDD VDD sg13_lv_pmos w=8.5u l=2u m={nz}  $ PMOS units: the buffer's current
 XMN5 A X Z VSS sg13_lv_nmos w={wz5} l=0.25u m={nz/2}  $ follower input, one device per 20 uA: short L for speed; wide (wz5) for low VDS,sat

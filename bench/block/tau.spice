@@ -29,8 +29,8 @@ let w = 2*pi*20e6
 let vz1 = v(xdut.xcore.z1)
 let vc1 = v(xdut.xcore.y2) - vz1
 let vx2 = v(xdut.xcore.x2)
-let vz2 = v(xdut.xcore.z2)
-let vr2 = vz2 - v(xdut.xcore.y1)
+let vz2 = v(xdut.z2)
+let vr2 = vz2 - v(xdut.y1)
 let d_z1_ns = -ph(vz1)/w*1e9
 let d_x2_ns = -(ph(vx2/vc1) - pi/2)/w*1e9
 let d_z2_ns = -ph(vz2/vx2)/w*1e9

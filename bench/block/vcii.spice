@@ -2,40 +2,44 @@ Albanc VCII block bench (blk_vcii): one albanc_vcii under the core's loads, at t
 * Architecture, VCII row: loaded Ry, Rz <= 75 Ohm to 100 MHz, alpha*beta stable over corners, X's bias
 * and offset, Cx. Two copies, each with its own albanc_bias (so one copy's test signal can't reach the
 * other through the bias lines):
-*  XA (as VCII #2): Y takes C1 (2 pF cap_cmim) from a 100 Ohm source (Z1's output) and a 1 A AC test
-*     current; X drives R1 (22 rppd units, code 7) to a 0.66 V source (VR); Z drives R2 (8.5 units) to
-*     a 0.19 V source (Y1). Ry = V(Y)/I, beta = I(X)/I.
-*  XB (as VCII #1): X is driven by a 1 V AC source on 0.75 V DC (the line); Z drives C1 to a 0.19 V
-*     source (Y2). alpha = V(Z)/V(X); Cx and Rx from X's admittance; Rz from a test current into Z.
+*  XA (as VCII #2, the core's instance parameters): Y takes C1 (4 pF cap_cmim) from a 100 Ohm source
+*     (Z1's output) and a 1 A AC test current; X drives R1 (two R2 strings and a unit) to a 0.66 V
+*     source (VR); Z drives R2 to a 0.26 V source (Y1, the second cut's Y level). Ry = V(Y)/I,
+*     beta = I(X)/I.
+*  XB (as VCII #1, the core's instance parameters): X is driven by a 1 V AC source on 0.75 V DC (the
+*     line); Z drives C1 to a 0.26 V source (Y2). alpha = V(Z)/V(X); Cx and Rx from X's admittance;
+*     Rz from a test current into Z.
+* The forced levels differ from the core's own (its VR servo sets X2): the in-core figures are the
+*     reference (first-cut study, section 3).
 .include spice/core.spice
 .param vx=0.75
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 IREF vref ibias 10u
-XBIAS ibias nb nbc pb pbc vby vbx vdd 0 albanc_bias
+XBIAS ibias nb nbc pb pbc vby vbx pbw yl vdd 0 albanc_bias
 IREFB vref ibiasb 10u
-XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb vdd 0 albanc_bias
+XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb pbwb ylb vdd 0 albanc_bias
 
 * -- XA: Y's input impedance and beta under C1, R1 and R2 --
-VZ1 z1s 0 dc 0.19
+VZ1 z1s 0 dc 0.26
 RZ1 z1s z1 100
-XC1A y_a z1 cap_cmim w=36.5u l=36.5u
+XC1A y_a z1 cap_cmim w=51.6u l=51.6u
 IYA 0 y_a dc 0 ac 1
-XA y_a x_a z_a pb pbc vby vbx vdd 0 albanc_vcii
+XA y_a x_a z_a pb pb pbc nb vby vbx vdd 0 albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u wcs=20u
 XR1A x_a xr 0 albanc_r2
 XR1B xr xr2 0 albanc_r2
 XR1C xr2 vr 0 rppd w=1u l=1.055u
 VVR vr 0 dc 0.66 ac 0
 XR2A z_a yl 0 albanc_r2
-VYL yl 0 dc 0.19
+VYL yl 0 dc 0.26
 
 * -- XB: alpha, Cx, Rx, Rz with X driven as the line --
 VXB x_b 0 dc {vx} ac 1
-XB y_b x_b z_b pbb pbcb vbyb vbxb vdd 0 albanc_vcii
-XC1B yc z_b cap_cmim w=36.5u l=36.5u
-VYC yc 0 dc 0.19
+XB y_b x_b z_b pbb pbwb ylb nbb vbyb vbxb vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u
+XC1B yc z_b cap_cmim w=51.6u l=51.6u
+VYC yc 0 dc 0.26
 XR2B y_b yl2 0 albanc_r2
-VYL2 yl2 0 dc 0.19
+VYL2 yl2 0 dc 0.26
 IZB 0 z_b dc 0 ac 0
 
 .control

@@ -7,18 +7,19 @@ multiplier GCM-2 of *Active grounded capacitance multipliers from two VCIIs* (se
 blocks, one cap_cmim C1 and rppd resistors R1 (switched over eight codes) and R2; the line loses
 Cn = K·C1·α1α2β1β2 with K = R1/R2, 2.2 + 0.15·n pF at code n.
 
-This is the second cut: every block is transistors on the kit, simulated as schematics with junction
-areas and estimated wire loads in `signoff/albanc.toml`; the core (both VCIIs, C1, R2 and the R1 bank)
-is drawn by `layout/core.py` and signed off on its extracted netlist in `signoff/core.toml`.
+This is the second cut: every block is transistors on the kit. The core (both VCIIs, C1, R2 and the
+R1 bank) is drawn by `layout/core.py`; every row of `signoff/albanc.toml` simulates its extracted
+netlist, and `signoff/core.toml` judges the drawing alone (DRC, LVS, its row). The other blocks are
+simulated as schematics with junction areas and estimated wire loads.
 
 ```
  pixel Rs --+-- LINE (4 pF, bench) ----------------------+-------------> follower -> OUT -> sampling load
             |                                            |
-            |  X1 +----------+ Z1   C1 (2 pF)   Y2 +----------+ X2 --+-- R1 bank -- VR <-- VR buffer
-            +-----+ VCII+ #1 +--------||--R 100--+ VCII+ #2 +------+  (S, S_B)        (replica level)
+            |  X1 +----------+ Z1   C1 (4 pF)   Y2 +----------+ X2 --+-- R1 bank -- VR <-- VR buffer
+            +-----+ VCII+ #1 +--------||--R 20---+ VCII+ #2 +------+  (S, S_B)   (level servo on Y1, Z2)
                +--+ Y1       |                   |       Z2 +--+
                |  +----------+                   +----------+  |
-               +--------------------- R2 (7 units) ------------+
+               +--------------------- R2 (18 units) -----------+
  IBIAS -> bias: cascoded mirrors, filtered lines       RST_N, CODE[2:0] -> ctrl (kit cells) -> S[2:0], S_B[2:0]
 ```
 
@@ -28,43 +29,46 @@ is drawn by `layout/core.py` and signed off on its extracted netlist in `signoff
 | albanc_core | `spice/core.spice` | two VCIIs, C1 (4 pF), R2 (17.6 units), the R1 bank: the drawn block (`layout/core.py`) |
 | albanc_r1bank | `spice/r1bank.spice` | R1 = (15 + n) rppd units, segments 4ΔR, 2ΔR, ΔR shorted by transmission gates |
 | albanc_vr | `spice/vr.spice` | R1's return: a PMOS-input flipped voltage follower, its level servoed so that V(Z2) = V(Y1) of the core |
-| albanc_bias | `spice/bias.spice` | cascoded mirrors from IBIAS (10 µA), RC-filtered gate lines |
+| albanc_bias | `spice/bias.spice` | cascoded mirrors from IBIAS (10 µA, its pin at 0.58-0.84 V), RC-filtered gate lines, the Y level, PBW for VCII #1's wide sources |
 | albanc_follower | `spice/follower.spice` | the column's NMOS source follower (100 µA) |
 | albanc_ctrl | `spice/ctrl.spice` | kit standard cells: RST_N low forces code 0 |
 | albanc | `spice/albanc.spice` | the top: ports LINE OUT IBIAS CODE0 CODE1 CODE2 RST_N VDD VSS |
 
 ## Results
 
-From `signoff run signoff/albanc.toml` on this tree, 2026-12-24: **schematic** (kit models,
-estimated wire loads); tt = typical MOS, 1.2 V, 27 C; worst of the five locked corners from the same
-run. The core's own row is from `signoff run signoff/core.toml`, **extracted** (the drawn core,
-Magic's capacitance; bias, VR, follower and logic as schematics). Every row that is missed or not
-built stands in `signoff/pending` with its reason.
+From `signoff run signoff/albanc.toml` on this tree, 2026-12-24: the core (both VCIIs, C1, R2, the R1
+bank) **extracted** from its drawing (layout/core.py, Magic's capacitance), the bias, VR buffer,
+follower and logic as **schematics** (kit models, estimated wire loads); signoff's own table words
+these rows "on the schematic". tt = typical MOS, 1.2 V, 27 C; worst of the five locked corners from
+the same run. Every row that is missed or not built stands in `signoff/pending` with its reason.
 
 | row | limit | tt | worst corner | state |
 |---|---|---|---|---|
-| line bandwidth at code 6 over the bare line | ≥ 2.5 | 3.99 | 2.61 fast_hot | met |
-| the same on the extracted core alone (core_bw, **extracted**) | ≥ 2.5 | 3.81 | 2.56 fast_hot | met (SIGNOFF PASS of signoff/core.toml: DRC clean, LVS match, core 15,166 µm²) |
-| peaking, top code, 10 kΩ | ≤ 1 dB | 0.03 dB | 1.36 dB fast_cold | missed |
-| peaking, top code, 100 kΩ | ≤ 1 dB | met at every corner | | met |
-| peaking, mid code, 2 kΩ | ≤ 1 dB | 0.65 dB | 1.90 dB fast_cold | missed |
-| peaking, 30 mismatch samples at tt | ≤ 1 dB | top 10k met; top 100k 2.98 dB (one sample); mid 2k 1.72 dB | | 100k and 2k missed |
-| cancelled capacitance, code 4, 1 MHz | 2.38 to 3.22 pF | 2.44 pF | (tt only) | met |
-| every code within 15% | ≤ 15% | met | (tt only) | met |
-| THD, 160 mVpp at 1 MHz, code 4 | ≤ -40 dB | -55.1 dB | -36.2 dB slow_hot | missed |
-| added noise, 1 kHz to 20 MHz, code 4 | ≤ 300 µV at slow_hot | | 485 µV slow_hot | missed |
-| supply current | ≤ 1.2 mA | 0.658 mA | (tt only) | met |
-| settling ratio, 100 mV step, code 6 | ≥ 2 | 2.74 | 2.70 fast_hot | met |
-| local loops' least phase margin | ≥ 45° | 54.0° | 50.9° fast_hot | met |
-| main loop's gain margin, top code, 100 kΩ | ≥ 1 dB | 3.09 dB | 1.90 dB fast_cold | met |
-| start-up (worse of 10 kΩ and 100 kΩ) | ≤ 20 µs | 25.8 µs | 40.7 µs slow_hot | missed |
-| saturation margin (project row) | ≥ 0 mV | 14.1 mV | -111.7 mV fast_hot (bias cascode) | missed |
-| DC current out of X1 at 100 kΩ (project row) | ≤ 0.5 µA | 0.33 µA | 0.66 µA fast_cold | missed |
-| stretch: bandwidth ratio at code 7 | ≥ 4 | met | (tt only) | met |
+| line bandwidth at code 6 over the bare line | ≥ 2.5 | 3.91 | 2.70 fast_hot | met |
+| the same on the extracted core alone (signoff/core.toml, core_bw) | ≥ 2.5 | 3.91 | 2.70 fast_hot | met: SIGNOFF PASS, DRC clean, LVS match, 17,303 µm² |
+| peaking, top code, 10 kΩ | ≤ 1 dB | 0.05 dB | 1.54 dB fast_cold | missed |
+| peaking, top code, 100 kΩ | ≤ 1 dB | 0.05 dB | 0.13 dB fast_cold | met |
+| peaking, mid code, 2 kΩ | ≤ 1 dB | 1.00 dB | 2.11 dB fast_cold | missed |
+| peaking, 30 mismatch samples at tt | ≤ 1 dB | top 10k 0.74, top 100k 0.32, mid 2k 1.70 dB (worst samples) | | mid 2k missed |
+| cancelled capacitance, code 4, 1 MHz | 2.38 to 3.22 pF | 2.41 pF | (tt only) | met |
+| every code within 15% | ≤ 15% | 14.2% | (tt only) | met |
+| code steps (project rows) | 0.10 to 0.18 pF | 0.125 to 0.130 pF | (tt only) | met |
+| THD, 160 mVpp at 1 MHz, code 4 | ≤ -40 dB | -58.1 dB | -43.9 dB slow_hot | met |
+| added noise, 1 kHz to 20 MHz, code 4 | ≤ 300 µV at slow_hot | | 435 µV slow_hot | missed |
+| supply current | ≤ 1.2 mA | 0.680 mA | (tt only) | met |
+| settling ratio, 100 mV step, code 6 | ≥ 2 | 2.63 | 2.63 tt | met |
+| local loops' least phase margin | ≥ 45° | 52.3° | 49.1° fast_hot | met |
+| main loop's gain margin, top code, 100 kΩ | ≥ 1 dB | 3.16 dB | 2.02 dB fast_cold | met |
+| start-up (worse of 10 kΩ and 100 kΩ) | ≤ 20 µs | 34.5 µs | 48.2 µs slow_hot | missed |
+| saturation margin (project row, sat bench) | ≥ 0 mV | 49.0 mV | 9.5 mV fast_hot | met |
+| DC current out of X1 at 100 kΩ (project row) | within ±0.5 µA | 0.00 µA | 0.31 µA slow_cold | met |
+| stretch: bandwidth ratio at code 7 | ≥ 4 | 4.25 | (tt only) | met |
 | model agreement, logic bench and reset, flow slack and violations | | not built yet | | pending |
 
-Curves (first cut, from `make typ` and `make plots`, schematic, tt; not yet redrawn for the second
-cut): ![line response](docs/line_response_tt.png) ![codes](docs/codes_tt.png)
+The DC shift of the line at 100 kΩ is the DC current times 100 kΩ: -0.2 mV at tt, 31 mV at
+slow_cold (startup bench, same run). The level loop of the VR buffer has its unity gain at 25 kHz at
+tt (loops bench). Curves (first cut, from `make typ` and `make plots`, schematic, tt; not yet
+redrawn for the second cut): ![line response](docs/line_response_tt.png) ![codes](docs/codes_tt.png)
 The drawn core (`make layout`): ![core layout](docs/layout.png)
 
 ## Use

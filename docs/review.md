@@ -23,16 +23,15 @@ cases are in *Albanc: cases from the second review of the plan* (doc folder).
 | R12 | modes on a live line | mode runs: code 0 to 7 to 4, IBIAS = 0, 3.5 pF line at top code | marked for the mode runs; ctrl holds code 0 under reset (bank bench: rst_ok = 1 at every corner run) |
 
 Review of the first cut (R13 to R20). Figures: `signoff run signoff/albanc.toml` on the second cut,
-2026-12-24, schematic (kit models, estimated wire loads); the core's row from `signoff run
-signoff/core.toml` on the extracted core.
+2026-12-24, with the drawn core extracted (bias, VR buffer, follower and logic as schematics).
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| R13 | the flipped-voltage-follower shunts sit in triode | `sat` bench (least VDS - VDS,sat of every MOS that must be saturated), project row sat_margin at every corner | fixed in both VCIIs: least margin 24.4 mV (VCII #1, fast_hot), every VCII device saturated at the five corners; VR buffer 19.6 mV, follower 60.9 mV (design note on the VCII shunts). The row is still missed in the bias (R17) |
-| R14 | DC current out of X1 shifts the line | `startup` idc_x1_ua and sink_margin_mv at 100 kOhm; project row dc_current_x1 (at most 0.5 uA) | tested: VR's level is servoed on the core's own Y1 and Z2; 0.11-0.42 uA at four corners, 0.66 uA at fast_cold (missed, pending: X1's own offset) |
-| R15 | start-up is judged on the easy case | `startup` settle_us = the worse of its 10 kOhm and 100 kOhm runs, each run long enough to drift under 1 mV over its last 2 us | tested: 19.4-40.7 us (100 kOhm, slow_hot worst): missed, pending; the trade against the settle row is in the design note on the VR level servo |
-| R16 | the VR buffer's hold capacitor is a MOS in depletion | `loops` prints vr_level_ugf_khz at every corner | fixed: CG is MIM (2.4 pF, split to VDD and VSS); the level loop's unity gain still moves with the OTA's gm (41 kHz at tt, 41-81 kHz over the corners, loops bench) |
-| R17 | bias cascodes leave saturation hot | `sat` over the bias | not fixed: MNC0 -111.7 mV at fast_hot, -79.5 mV at slow_hot (pending under sat_margin) |
-| R18 | the noise limit is under the class-A floor of this cut | `noise` with its shares; attempts under runs/ | attempt 4 recorded (485 uV at slow_hot in the sign-off run): K 2.7 to 1.1, but the short shunts' flicker now leads; pending with its floor analysis |
-| R19 | the canceller's delay is twice its budget | `peak`, `loops`, the delay bench at every corner | partly: the shunts are saturated, R2 is 17.6 units (Ry1 + Rz2 a few % of R2), 40 Ohm at Y2; peaking met at four corners, fast_cold 1.36 dB (top, 10 kOhm) and 1.90 dB (mid, 2 kOhm) missed; the delay bench was not rerun |
+| R13 | the flipped-voltage-follower shunts sit in triode | `sat` bench (least VDS - VDS,sat of every MOS that must be saturated, on the extracted core's devices too), project row sat_margin at every corner | fixed: least margin 9.5 mV (fast_hot), 22.4 slow_hot, 30.7 slow_cold, 43.1 fast_cold, 49.0 tt: met. Level-shifted shunt gates and a Y level from an rppd (design note on the VCII shunts) |
+| R14 | DC current out of X1 shifts the line | `startup` idc_x1_ua and sink_margin_mv at 100 kOhm; project row dc_current_x1 (at most 0.5 uA) | fixed: VR's level is servoed on the core's own Y1 and Z2 (X2's offset nulled with it); VCII #1's cascodes on the Y level so MP1 sees MP3's VDS; -0.09 to 0.31 uA over the corners: met |
+| R15 | start-up is judged on the easy case | `startup` settle_us = the worse of its 10 kOhm and 100 kOhm runs, each run long enough to drift under 1 mV over its last 2 us | tested: 20.0-48.2 us, missed at four corners (100 kOhm), pending; the trade against the settle row is in the design note on the VR level servo |
+| R16 | the VR buffer's hold capacitor is a MOS in depletion | `loops` prints vr_level_ugf_khz at every corner | fixed: CG is MIM (4 pF, split to VDD and VSS); the level loop's unity gain is 25 kHz at tt (loops bench) and moves with the OTA's gm over the corners |
+| R17 | bias cascodes leave saturation hot | `sat` over the bias | fixed: the input and PB references redrawn with followers (design note on the bias cascodes); bias least margin 30.7-59.9 mV over the corners |
+| R18 | the noise limit is under the class-A floor of this cut | `noise` with its shares; attempts under runs/ | attempts 4 and 5 recorded: 435 uV at slow_hot (extracted); the shunts still lead; pending with its floor analysis |
+| R19 | the canceller's delay is twice its budget | `peak`, `loops`, the delay bench at every corner | partly: shunts saturated, R2 18 units (Ry1 + Rz2 a few % of R2), 20 Ohm at Y2; delay 2.4 ns at tt (delay bench, schematic); peaking met at tt, slow_hot and fast_hot for the top code, missed at fast_cold (1.54 dB) and mid code at 2 kOhm (1.00-2.11 dB); attempts in runs/peaking-attempts.md |
 | R20 | the paper's first-order Cn is 13-22% off | the model bench: cn_err_pct at every corner | not built (the model issue) |

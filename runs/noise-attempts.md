@@ -11,6 +11,7 @@ circuit as it stood (schematic, kit models).
 | 2 | C1 3 pF, R2 13 units (K 1.5 times lower) | as 1 | 358 uV at slow_hot | mid-code 2 kOhm peaking 2.6 dB at slow_hot, loops 38.7 degrees |
 | 3 | C1 4 pF, R2 17 units (K 2 times lower) | as 1 | 324 uV at slow_hot | top-code 10 kOhm peaking 2.0 dB, mid-code 2 kOhm 3.3 dB, loops 35.7 degrees |
 | 4 | second cut: C1 4 pF, R2 17 units with VCII #2's Y sensor and X at 80 uA and Z1's buffer at 160 uA (tau2 held), shunts at L = 0.13 um (saturated), VR servo without replicas | second cut | 500 uV at slow_hot (499.7; tt 520.6, fast_cold 530.0) | peaking near the first cut's; the short shunts' flicker took the place of K's share |
+| 5 | shunts MN2, MN3 at L = 0.25 um behind a level shift (design note on the VCII shunts), X1's sources on the wide PBW units, R2 18 units | second cut as landed | 435 uV at slow_hot on the extracted core (signoff run signoff/albanc.toml); 445 uV on the schematic | MN2 and MN3 still 157-174 uV each: moderate inversion at 0.5 um2 |
 
 Kept: attempt 1 with C1 = 2 pF. The circuit of the first landing (short sensor devices, R2 = 7 units,
 100 Ohm at Y2) reads 538 uV at slow_hot and 528 uV at tt.
@@ -39,3 +40,14 @@ Floor, from the shares: the four shunts alone give about 410 uV; without them th
 saturation row forbids without a level-shifted shunt gate (the review's other way for R13), and the
 X paths' own sources at lower gm/ID. The row stays pending with its best figure, 324 uV (attempt 3,
 at 2-3 dB of peaking), and the second cut's 500 uV with all other rows as they stand.
+
+## Attempt 5: the landed second cut's shares
+
+Run: `signoff run signoff/albanc.toml`, 2026-12-24, on the drawn core extracted (bias, VR buffer and
+follower as schematics). Shares at slow_hot (uV): VCII #1's MN3 174, MN2 171; VCII #2's MN3 157, MN2
+157; VCII #1's MP1 126, MP3 111; VCII #2's MP1 96, MP3 96; the bias's MP2 54 and MN1 52. The four
+shunts still give about 330 of the 435 uV in power. Longer shunts (L = 1 um, five times the area)
+would take them under 50 uV each (estimate from the flicker's 1/WL), but G falls with their
+threshold and MN1 and the level shift's sink left saturation at fast_hot (sat, -48 and -60 mV,
+private run): the Y level and the shift would have to move with them. Three further attempts are
+recorded above (1-3) and two on the second cut (4, 5): the row stays pending with its best figure.

@@ -38,3 +38,44 @@ X2 sit over the resistor row, and the signal path's nets (X2, Y2, Y2C, Z1, Z2, Y
 with an empty track on either side and trunks two pitches from their neighbours: X2 64 to 40 fF,
 Y2 46 to 26 fF, Y1 61 to 30 fF, Z1 64 to 50 fF (extracted). X2 is still above the estimate: the
 interdigitated copy pairs set its length.
+
+## Second cut: the level shifts, their bypass MIMs and R2 of 18 units
+
+The VCII gained a level shift in its Y sensor (RS, an rppd 0.5 × 76 um from B to G; CS, a
+cap_cmim bypass across it, 14 um in VCII #1 and 20 um in VCII #2; MPS and MNK, series stacks of
+five units) and two ports (PBX, NB); the core gained PBW and NB. Runs as above, on the lead's
+netlists as they stood (they moved during the work; `make layout` follows them).
+
+**The floor plan refused the new MIMs.** `core.py: the core has 3 cap_cmim, the floor plan draws
+one (C1)`. Cause: the script knew only C1, above the rows. Fix: each VCII's CS sits on Metal5 and
+TopMetal1 over its own sensor NMOS rows, where B and G are: its bottom plate (G) lands by a Via4 on
+G's trunk, which runs under the plate; its top plate (B) reaches out by a TopMetal1 tab to a Metal5
+island beside the plate, on B's trunk. It costs no area. The script refuses a Via4 of any other
+net under a plate, and plates that overlap or leave the rows' width.
+
+**A 76 um resistor in a row of 10 um devices.** Drawn as one PCell, RS would be 77 um tall, the
+height of a whole VCII. Fix: an rppd longer than 10 um is drawn as equal straight segments in
+series (eight of 9.5 um), side by side in its row and joined through the channel; LVS merges them
+by length and matches. Cost: each joint adds two heads, 38.73 to 39.71 kOhm at tt (+2.5%, G about
+2 mV lower at 2 uA; ngspice on the kit's rppd model, one 76 um device against eight in series). A
+bent PCell would stay one device, but the kit's deck reads it w longer for each bend (+4.6% at
+seven bends). The segments' heads are 0.46 um wide: pins at a quarter and three quarters of w
+would have put the two Metal2 stubs 0.25 um apart (0.29 um pads, Metal2 space 0.21 um), so the
+pins now span at least 1 um about the head's centre, their pads overhanging the narrow head.
+
+**Rows 63 um wide: 19,402 um2, 97% of the budget.** With ROW_MAX_W at 62 um, VCII #2's MN1/MN3C
+row took the level shift's segments and its cascode row the PMOS stack, both 63.3 um wide against
+C1's 52.8 um. Fix: ROW_MAX_W 57 um: 55.9 × 322 um, 18,010 um2 (one more row, 2.6 um narrower).
+
+**The line's wire: 100 fF.** The first new drawing that passed DRC and LVS put 99.8 fF on LINE
+(extracted, every capacitor on the net: VDD 32.7, PB 25.1, VSS 14.8 fF), five times the schematic's
+20 fF: X1 sits in VCII #1's rows at the top, and its port trunk ran down the whole core, beside PB's
+trunk, to a pin at the bottom edge. Fix: LINE is a side port (SIDE_PORTS): it leaves on its Metal3
+track under VCII #1's buffer NMOS row, at the nearer edge, labelled there on Metal3: 52.7 fF, PB's
+share under 1 fF.
+
+**X2 across the new rows.** VCII #2's level shift and cascode rows (B, G, the cascodes' sources)
+placed between its buffer and sensor rows lie across X2's trunk (buffer NMOS gates to the
+resistors): X2 43.7 fF, Z2 22.0 fF. Fix: they go above VCII #2's buffer: X2 40.4 fF, Z2 18.1 fF
+(extracted, the same netlist and script but for the row order), still above the architecture's
+30 fF; the copy pairs, interdigitated over whole rows, set its length as before.

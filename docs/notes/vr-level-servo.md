@@ -27,3 +27,8 @@ would take milliseconds to start: a boost for large errors does not help the las
 (1.3 uA out of X1 through R2): dropped for the long-L pair, which gives 0.34 uA at tt (startup bench).
 The mirror diode of the OTA at 45 nA and W = 2 um sat in deep weak inversion, VDS = VGS under the
 model's VDS,sat floor at fast_hot (sat bench -18 mV): W = 0.5 um.
+
+**4. The extracted core needed a slower loop.** With the drawn core extracted, the settle bench read
+1.14 at fast_hot and 1.44 at fast_cold at 41 kHz (a 1 mV tail of the servo after a 100 mV step).
+CG went from 2.4 to 4 pF MIM (25 kHz at tt): settle 2.63-2.98 at every corner, start-up 20.0-48.2 us
+(signoff run signoff/albanc.toml, extracted core). The start-up row stays pending.
