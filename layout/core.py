@@ -48,6 +48,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -243,7 +244,11 @@ def make_device_cells(devices, build):
     py = os.environ.get("PYTHON_EXE")
     if not py:
         raise LayoutError("PYTHON_EXE (the kit's KLayout Python) is not set")
-    r = subprocess.run([py, os.path.join(HERE, "pcells.py"), lst, gds])
+    # The kit's PCell library writes a preprocessed module to its temporary folder under a fixed name
+    # and removes it: two builds at once (planted faults are built side by side) race on that file.
+    # Each run gets a temporary folder of its own.
+    with tempfile.TemporaryDirectory(prefix="albanc-pcells-") as tmp:
+        r = subprocess.run([py, os.path.join(HERE, "pcells.py"), lst, gds], env=dict(os.environ, TMPDIR=tmp))
     if r.returncode != 0:
         raise LayoutError("the kit's PCells failed (layout/pcells.py)")
     lib = gdstk.read_gds(gds)
