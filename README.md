@@ -71,6 +71,12 @@ tt (loops bench). Curves (first cut, from `make typ` and `make plots`, schematic
 redrawn for the second cut): ![line response](docs/line_response_tt.png) ![codes](docs/codes_tt.png)
 The drawn core (`make layout`): ![core layout](docs/layout.png)
 
+Records (not CI gates; extracted core, 2026-12-24): `runs/corners.md` (`make corners`: 80 PVT points,
+thd and noise at each MOS corner's worst points, 30 mismatch samples at slow_cold and slow_hot; 188
+failures listed, most of them peaking with the MIM at wcs and cold) and `runs/modes.md` (`make modes`:
+code change, IBIAS = 0 and the current kick pass at every corner; the 3.5 pF line at top code fails
+as the documented limit; the 160 and 300 mV steps fail at slow_cold and fast_hot).
+
 ## Use
 
     make typ     # every bench of the canceller at tt (signoff sim), printing its figures
