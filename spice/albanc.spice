@@ -1,4 +1,4 @@
-* albanc: the IP's top level (first cut, schematic)
+* albanc: the IP's top level (second cut: the core drawn and simulated extracted, the other blocks as schematics)
 *
 * Ports (architecture, ports of the IP): LINE is the column line (X1 and the follower's gate); OUT the
 * follower's output into the sampling load; IBIAS a 10 uA reference current into the bias block's input

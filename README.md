@@ -63,19 +63,32 @@ the same run. Every row that is missed or not built stands in `signoff/pending` 
 | saturation margin (project row, sat bench) | ≥ 0 mV | 49.0 mV | 9.5 mV fast_hot | met |
 | DC current out of X1 at 100 kΩ (project row) | within ±0.5 µA | 0.00 µA | 0.31 µA slow_cold | met |
 | stretch: bandwidth ratio at code 7 | ≥ 4 | 4.25 | (tt only) | met |
-| model agreement, logic bench and reset, flow slack and violations | | not built yet | | pending |
+| model against transistors: Cn at 1 MHz, worst of eight codes | ≤ 10% | 1.19% | 1.86% fast_hot | met (model, VCIIs fitted in the extracted core) |
+| the model's Cn at code 4 (project row, the code law) | 2.38 to 3.22 pF | 2.386 pF | (tt only) | met (model) |
+| logic bench failures and unknown outputs under reset | 0, 0 | 0, 0 | (no corner) | met (RTL in Icarus, kit cells in ngspice at tt) |
+| logic through the stock flow: setup, hold slack, violations | ≥ 0, ≥ 0, 0 | 4.99 ns, 0.417 ns, 0 | slow and fast Liberty, 5% derate | met (routed) |
 
 The DC shift of the line at 100 kΩ is the DC current times 100 kΩ: -0.2 mV at tt, 31 mV at
-slow_cold (startup bench, same run). The level loop of the VR buffer has its unity gain at 25 kHz at
-tt (loops bench). Curves (first cut, from `make typ` and `make plots`, schematic, tt; not yet
-redrawn for the second cut): ![line response](docs/line_response_tt.png) ![codes](docs/codes_tt.png)
-The drawn core (`make layout`): ![core layout](docs/layout.png)
+slow_cold (startup bench, same run). At DC the canceller loads the line with X1's output resistance
+alone (C1 blocks DC): the line's DC gain from the pixel is 0.96 at 10 kΩ and 0.70 at 100 kΩ at tt
+(0.61 at slow_hot; datasheet levels run, extracted core; design review R21, no row in the
+specification). The level loop of the VR buffer has its unity gain at 25 kHz at tt (loops bench).
+
+The datasheet, `docs/datasheet.md` (`make datasheet`), has the pins, the operating range, every row
+with its tt and worst figure, the curves (line response at each code, Cn against code over corners,
+bandwidth ratio, the stability map's safe region, noise, THD, step response) and the mode runs. The
+drawn core (`make layout`): ![core layout](docs/layout.png)
 
 Records (not CI gates; extracted core, 2026-12-24): `runs/corners.md` (`make corners`: 80 PVT points,
 thd and noise at each MOS corner's worst points, 30 mismatch samples at slow_cold and slow_hot; 188
 failures listed, most of them peaking with the MIM at wcs and cold) and `runs/modes.md` (`make modes`:
 code change, IBIAS = 0 and the current kick pass at every corner; the 3.5 pF line at top code fails
-as the documented limit; the 160 and 300 mV steps fail at slow_cold and fast_hot).
+as the documented limit; the 160 and 300 mV steps fail at slow_cold and fast_hot). On the VCII model
+(its parameters fitted in the extracted core at each corner): `runs/stabmap.md` (`make stabmap`:
+codes 0-7 by sources 1 kΩ to 1 MΩ on 3.5, 4 and 5 pF lines at tt, fast_cold and slow_cold, every
+point over 1 dB listed, fifteen points rerun on the transistors within 0.16 dB of peaking) and
+`runs/model-records.md` (`make model-records`: THD against amplitude, the largest linear step at
+each code).
 
 ## Use
 
@@ -84,13 +97,21 @@ as the documented limit; the 160 and 300 mV steps fail at slow_cold and fast_hot
     make pex     # DRC, LVS, extraction and the core's row on the drawn core (signoff/core.toml)
     make corners # PVT crossings and mismatch at slow corners, recorded in runs/corners.md
     make modes   # the design review's mode runs, recorded in runs/modes.md
+    make osdi    # the VCII model, model/vcii.va, compiled by OpenVAF into build/osdi/
+    make model   # the model bench at tt: both VCIIs fitted in the core, the model against the transistors
+    make stabmap # the stability map on the model, recorded in runs/stabmap.md
+    make model-records  # THD against amplitude and the largest linear step, runs/model-records.md
+    make logic   # the code logic's Icarus bench and reset test (rtl/albanc_ctrl.sv)
+    make flow    # the code logic through the kit's stock OpenROAD flow (flow/), its slacks
+    make datasheet      # docs/datasheet.md and its plots, from the last make test and the records
     make test    # what CI runs: the pending list, then signoff run on every configuration
 
 Also: `make tables` (gm/ID tables of sg13_lv, read by `design/size_*.py`), `make blocks` (each
-block on its own bench), `make plots` (the two plots above, after `make typ`).
+block on its own bench).
 
 Tools it needs: ngspice (45, with OSDI), the IHP SG13G2 kit under `$PDK_ROOT`, python3 with numpy,
-scipy, matplotlib and gdstk, a python with KLayout's module in `$PYTHON_EXE` (the kit's PCells), and
+scipy, matplotlib and gdstk, a python with KLayout's module in `$PYTHON_EXE` (the kit's PCells),
+OpenVAF, Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME` (yosys, openroad), and
 `signoff`, the project's sign-off command. `make test` prints the pending list, then runs
 `signoff run` on signoff/core.toml and then on signoff/albanc.toml: its last line is signoff's verdict
 on the whole IP. **Only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that all that failed is on
@@ -100,9 +121,15 @@ the pending list.
 
 - `bench/`: the canceller's benches (`cancel`, `codes`, `bw`, `peak`, `thd`, `noise`, `startup`,
   `settle`, `loops`), one fixture with the pixel model, the line, the sampling load and the bare line
-  on its own supply; `bench/block/`: each block's own bench and the delay-budget bench.
+  on its own supply; `bench/block/`: each block's own bench and the delay-budget bench;
+  `bench/model.py` (the model bench), `bench/stabmap.py`, `bench/model_records.py`, `bench/logic/`
+  (the logic's Icarus bench and its ngspice check of the kit cells), `bench/flow.py`,
+  `bench/datasheet/` (the datasheet's own decks).
+- `model/vcii.va`: the VCII+ model (OpenVAF); `rtl/albanc_ctrl.sv`: the code logic; `flow/`: its
+  stock OpenROAD flow (config, constraints, one script).
 - `signoff/`: `albanc.limits.toml` (the locked rows, copied unchanged), `albanc.toml` (cells,
   benches, the project's rows, planted faults), `pending`.
 - `tests/faults/`: planted bugs (patches that the sign-off applies to a copy).
 - `docs/review.md`: the design review's findings and their tests; `docs/notes/`: design failures met
-  on the way; `doc/design_review.rst`: the second review's cases; `runs/`: recorded attempts.
+  on the way; `doc/design_review.rst`: the second review's cases; `runs/`: recorded attempts and
+  records; `docs/datasheet.md`: the datasheet (generated by `docs/datasheet.py`).

@@ -1,7 +1,7 @@
 # Albanc: the design review's findings, their tests and their state
 
 One row for each finding of *Albanc design review of the plan* (R1 to R12) and of its review of the
-first cut (R13 to R20). "Test" names the bench or
+first cut (R13 to R20), and R21, found in the datasheet's runs. "Test" names the bench or
 run that shows the finding; "State" says what that run showed. Figures are from
 `signoff run signoff/albanc.toml` on 2026-12-24 and from `signoff sim` of the block benches at tt, on
 the schematic (kit models, estimated wire loads), unless a row says otherwise. The second review's
@@ -9,20 +9,20 @@ cases are in *Albanc: cases from the second review of the plan* (doc folder).
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| R1 | C1 loads two low-impedance ports | `loops` with C1, R2, bank and line in place; `peak` at slow_hot, code 7; VCII bench (loaded Ry, Rz); delay bench; the model's fitted poles | tested, partly met. Local loops ≥ 47.8° at every corner (Y2's sensor needed 100 Ω of damping at C1, design note on the sensor loop). Peaking at slow_hot, code 7, 10 kΩ: 0.77 dB. Loaded Ry 162 Ω at 1 MHz and 362 Ω at 100 MHz, Rz 141/174 Ω at tt (target 75 Ω: missed). Canceller delay 2.2 ns at tt, code 7, against 0.9 ns (delay bench). Model poles: not built |
-| R2 | gain targets spend the spread three times | `codes` at every corner; the model's alpha, beta per corner | marked for the corners issue. `codes` runs at every corner with `signoff sim --corner`; code 4 is 2.49 pF at tt and 2.79 pF at fast_cold (+12%, beyond the MIM's 10%). Model: not built |
+| R1 | C1 loads two low-impedance ports | `loops` with C1, R2, bank and line in place; `peak` at slow_hot, code 7; VCII bench (loaded Ry, Rz); delay bench; the model's fitted poles | tested, partly met. Local loops ≥ 47.8° at every corner (Y2's sensor needed 100 Ω of damping at C1, design note on the sensor loop). Peaking at slow_hot, code 7, 10 kΩ: 0.77 dB. Loaded Ry 162 Ω at 1 MHz and 362 Ω at 100 MHz, Rz 141/174 Ω at tt (target 75 Ω: missed). Canceller delay 2.2 ns at tt, code 7, against 0.9 ns (delay bench). Model poles (model bench, extracted core): beta's 315-414 MHz over the corners, alpha's above 5 GHz; Ry1 and Rz2 at 1 MHz 76-129 and 99-165 Ohm |
+| R2 | gain targets spend the spread three times | `codes` at every corner; the model's alpha, beta per corner | marked for the corners issue. `codes` runs at every corner with `signoff sim --corner`; code 4 is 2.49 pF at tt and 2.79 pF at fast_cold (+12%, beyond the MIM's 10%). Model bench (extracted core): alpha1 alpha2 beta1 beta2 = 0.651 at tt, 0.600 fast_hot to 0.683 slow_cold (-7.8% to +5.0%, against the architecture's ±2%: missed; alpha, the followers' body effect, moves most) |
 | R3 | the main loop's stability was not shown | `loops` main_gm_db (return ratio at C1's input, code 7, 100 kΩ); a 1 ns current kick at slow_hot | tested: gain margin 2.63 dB worst (fast_cold), 3.44 dB tt. The current-kick transient is not built yet (pending, mode runs) |
 | R4 | class-A stages clip on larger steps | `settle` both polarities with peak_ix1_ua; mode runs at 160 and 300 mV | tested at 100 mV: X1's current moves 13.2 µA at tt against its 40 µA bias; settling ratio ≥ 3.11 at every corner. 160 and 300 mV runs: not built (pending) |
 | R5 | the R1 bank had no VDD and unbudgeted delay | bank bench (.ac at codes 6 and 7, slow_cold); `codes` at tt | tested: VDD port, switches sized by the codes that close them, Ron folded in (R1 law within 0.06% at tt). Delay with X2's 30 fF at code 7: 375 ps tt, 411 ps slow_cold, over the 0.3 ns tau1 (design note on the bank's delay); `codes` at tt met (12.1%) |
 | R6 | VR is in the signal path | `loops` (VR's margins), `noise` shares, `settle` both ways; VR bench | tested: VR loops ≥ 53° at tt; VR's OTA pair is 87 µV of the 528 µV at tt; Rout 68 Ω at 1 MHz, 87 Ω at 50 MHz, V(Z2) - V(Y1) = 4.6 mV at tt in its bench (budget 2.5 mV: missed, design note on the VR buffer); settle met both ways |
-| R7 | one VCII sizing can't meet every X target | the model's cx and rx per VCII; `startup` shift_100k_mv over 30 samples | partly: X's PMOS source is sized by instance parameters (xwp, xlp), both VCIIs use the unit for now; VCII bench at tt: Cx 52 fF (X2's target 30 fF: missed), Rx 154 kΩ. shift_100k_mv: -129 mV at tt, no mismatch run yet; the model: not built |
+| R7 | one VCII sizing can't meet every X target | the model's cx and rx per VCII; `startup` shift_100k_mv over 30 samples | partly: X's PMOS source is sized by instance parameters (xwp, xlp), both VCIIs use the unit for now; VCII bench at tt: Cx 52 fF (X2's target 30 fF: missed), Rx 154 kΩ. shift_100k_mv: -129 mV at tt, no mismatch run yet. Model bench (extracted core, wire on X included): Cx1 155-168 fF, Cx2 175-211 fF (target 30 fF: missed, most of it the bank's wiring on X2); Rx1 167-271 kOhm; Rx2 117 kOhm at tt, 37-41 kOhm at the slow corners (target 500 kOhm: missed; R1 || Rx2 loses up to 14% of R1 there) |
 | R8 | noise budget under the class-A floor, C1 path missing | `noise` at slow_hot with each device's share | tested: 538 µV against 300 µV, three recorded attempts (attempts under runs/), pending |
 | R9 | supply current read the bare line too | `startup` idd_ma against the sum of block currents | tested: 0.568 mA from the IP's own source; blocks: VCIIs 2 × 160 µA by design (16 PMOS units each, at the 10.0 µA a unit that the bias bench measures), VR 103 µA (its bench), bias 41 µA (its bench, reference excluded), follower 101 µA (its bench): 565 µA, within 1% |
 | R10 | corners missed over-cancellation | `make corners` record | marked for the corners issue (fast_cold is among the five locked corners and is run; the cross pairings are not) |
-| R11 | top code peaks at low source impedance | `make stabmap` record | marked for the model issue |
-| R12 | modes on a live line | mode runs: code 0 to 7 to 4, IBIAS = 0, 3.5 pF line at top code | marked for the mode runs; ctrl holds code 0 under reset (bank bench: rst_ok = 1 at every corner run) |
+| R11 | top code peaks at low source impedance | `make stabmap` record (runs/stabmap.md): the model over codes 0-7, sources 1 kOhm to 1 MOhm, 3.5, 4 and 5 pF lines at tt, fast_cold and slow_cold, fifteen points rerun on the transistors | recorded: 111 of 720 points over 1 dB; on the 4 pF line the least safe source over the three corners is 2 kOhm at codes 0-2, 5 kOhm at codes 3-4, 10 kOhm at codes 5-6 and 20 kOhm at code 7 (fast_cold binds); on a 3.5 pF line at fast_cold, top code needs 200 kOhm; the model is within 0.16 dB of the transistors' peaking at the checked points. The datasheet gives the safe region |
+| R12 | modes on a live line | mode runs (runs/modes.md): code 0 to 7 to 4 on a driven line, IBIAS = 0, 3.5 pF line at top code, 160 and 300 mV steps, a current kick; the logic bench's reset test (rtl/albanc_ctrl.sv, Icarus) | tested: code change, IBIAS = 0 and the kick pass at every corner; the 3.5 pF line at top code fails as the documented limit; the large steps fail at slow_cold and fast_hot. ctrl holds code 0 under reset with every output known for CODE at 0, 1, X or Z (logic bench: reset_unknown 0, failures 0); the datasheet states the least line per code from the stability map |
 
-Review of the first cut (R13 to R20). Figures: `signoff run signoff/albanc.toml` on the second cut,
+Review of the first cut (R13 to R20), and R21, found in the datasheet's runs. Figures: `signoff run signoff/albanc.toml` on the second cut,
 2026-12-24, with the drawn core extracted (bias, VR buffer, follower and logic as schematics).
 
 | # | finding | test or run that shows it | state |
@@ -34,4 +34,5 @@ Review of the first cut (R13 to R20). Figures: `signoff run signoff/albanc.toml`
 | R17 | bias cascodes leave saturation hot | `sat` over the bias | fixed: the input and PB references redrawn with followers (design note on the bias cascodes); bias least margin 30.7-59.9 mV over the corners |
 | R18 | the noise limit is under the class-A floor of this cut | `noise` with its shares; attempts under runs/ | attempts 4 and 5 recorded: 435 uV at slow_hot (extracted); the shunts still lead; pending with its floor analysis |
 | R19 | the canceller's delay is twice its budget | `peak`, `loops`, the delay bench at every corner | partly: shunts saturated, R2 18 units (Ry1 + Rz2 a few % of R2), 20 Ohm at Y2; delay 2.4 ns at tt (delay bench, schematic); peaking met at tt, slow_hot and fast_hot for the top code, missed at fast_cold (1.54 dB) and mid code at 2 kOhm (1.00-2.11 dB); attempts in runs/peaking-attempts.md |
-| R20 | the paper's first-order Cn is 13-22% off | the model bench: cn_err_pct at every corner | not built (the model issue) |
+| R20 | the paper's first-order Cn is 13-22% off | the model bench (bench/model.py): both VCIIs characterised in the extracted core at each corner, GCM-2 from two model VCIIs and the kit's C1, R1 bank and R2 in the IP (VR's own output impedance, X1's own loading in cx1): cn_err_pct at every corner; project row model_code4 | met: worst over the eight codes 1.19% at tt, 0.87% slow_cold, 1.22% slow_hot, 1.86% fast_hot, 0.78% fast_cold (row model_agreement, at most 10%). Y1's level moves with the line through the shared bias lines: the model carries it (design note on the model's reverse reach); without it the model was 1.0-1.3% low |
+| R21 | the line's DC gain from the pixel at large sources (found by the datasheet's levels run) | `ds_levels` (pixel swept 0.70-0.80 V at code 4, extracted core); the model bench's rx1 | reported, no row in the specification: 0.96 at 10 kOhm and 0.70 at 100 kOhm at tt (0.61 slow_hot, 0.74 fast_hot): X1's output resistance (rx1 167-271 kOhm) is the line's only DC load of the canceller. The settle bench measures each line to its own final value and does not see it. A cascode on X's PMOS source is left for the next cut (design note on the line's DC gain) |
