@@ -139,9 +139,9 @@ def probed_core(netlist):
         extra.append(f"vm_{x}_p {x}_m {x}_p dc 0")
     for test in TESTS[1:]:
         extra.append(f"it_{test} 0 {test} dc 0 ac {{t_{test}}}")
-    lines[1:1] = extra  # after the .subckt line (it is one line in Magic's netlist)
-    if lines[0].lstrip().lower().startswith(".subckt") is False or lines[1 + len(extra)].startswith("+"):
+    if len(lines) > 1 and lines[1].startswith("+"):
         fail("the extracted core's .subckt line continues on a '+' line: the probes can't go after it")
+    lines[1:1] = extra  # after the .subckt line (it is one line in Magic's netlist)
     return netlist[:start] + "\n".join(lines) + netlist[end:]
 
 
@@ -271,7 +271,7 @@ def main():
         for terminal in "yxz":
             control += [f"let lv = v(xdut.xcore.{terminals[terminal]}_m)", f"echo level_{instance}_{terminal} = $&lv"]
         control += [f"let lb = i(v.xdut.xcore.vm_{terminals['x']}_p)", f"echo bias_{instance} = $&lb"]
-    for k, test in enumerate(TESTS):
+    for test in TESTS:
         control += [f"alterparam {'e_pix' if test == 'pix' else 't_' + test}=1", "reset", "ac dec 20 1e5 1e9",
                     f"wrdata {folder}/exp_{test}.txt {' '.join(nodes)}",
                     f"alterparam {'e_pix' if test == 'pix' else 't_' + test}=0"]
@@ -281,17 +281,16 @@ def main():
                                                   *base[:1], f'.include "{folder}/probed.spice"', *base[1:], *control]))
     cn_t = read_codes(log, "transistors")
 
+    data = []  # one complex array (frequency x vector of `nodes`) per experiment
+    for test in TESTS:
+        raw = np.loadtxt(folder / f"exp_{test}.txt")
+        if raw.ndim != 2 or raw.shape[1] != 3 * len(nodes):
+            fail(f"exp_{test}.txt: expected {3 * len(nodes)} columns")
+        freq = raw[:, 0]
+        data.append(raw[:, 1::3] + 1j * raw[:, 2::3])
     fits = {}
     for index, (instance, terminals) in enumerate(VCIIS, start=1):
-        data = []
-        for test in TESTS:
-            raw = np.loadtxt(folder / f"exp_{test}.txt")
-            if raw.ndim != 2 or raw.shape[1] != 3 * len(nodes):
-                fail(f"exp_{test}.txt: expected {3 * len(nodes)} columns")
-            freq = raw[:, 0]
-            cols = raw[:, 1::3] + 1j * raw[:, 2::3]
-            data.append(cols)
-        base_col = 0 if index == 1 else 6
+        base_col = 6 * (index - 1)  # V and I at Y, X and Z: six vectors a VCII, in the order of `nodes`
         vy, iy, vx, ix, vz, iz = ([d[:, base_col + c] for d in data] for c in range(6))
         n = len(freq)
         zy, gy, beta, yx, alpha, zz = (np.zeros(n, complex) for _ in range(6))
