@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""albanc_core drawn: both VCIIs (with their level shifts and bypass MIMs), C1, R2, the R1 bank and
-Y2's damping resistor, on IHP SG13G2.
+"""albanc_core drawn: both VCIIs (with their level shifts and bypass MIMs), C1, R2 and its lead, the
+R1 bank and Y2's damping resistor, on IHP SG13G2.
 
     python3 layout/core.py [--out build/layout] [--png docs/layout.png]
 
@@ -16,8 +16,11 @@ NMOS, Z buffer PMOS), VCII #2 with its level-shift rows first and the rest in mi
 VCII #2's rows that hold X2, buffer NMOS, sensor NMOS and PMOS, sit together right over the
 resistors that X2 feeds), the resistor rows (R1 and R2 units interleaved) and the R1 bank's
 switches. A row wider than ROW_MAX_W wraps; a matched cluster then wraps as pieces that are each
-common-centroid; a series stack is never cut. Each VCII's bypass MIM (CS, B to G) sits on Metal5
-and TopMetal1 over its own sensor NMOS rows, where B and G are. Every port of the .subckt line
+common-centroid (pieces of a pair hold both devices' units evenly, and pieces with an odd count of
+each are mirrored row by row); a series stack is never cut. A MOS finger wider than FINGER_W_MAX is
+folded into an even number of fingers (reported). Each VCII's bypass MIM (CS, B to G) sits on
+Metal5 and TopMetal1 over its own sensor NMOS rows, where B and G are; R2's lead (XCL, Y1 to Z2)
+sits the same way over the R1 and R2 strings, where R2's ends are. Every port of the .subckt line
 but the side ports (SIDE_PORTS: LINE) comes out as a Metal4 trunk to the bottom edge, labelled
 there on Metal4 in the top cell; a side port leaves on its Metal3 track at the nearer side edge,
 labelled there on Metal3.
@@ -34,14 +37,20 @@ Wiring, the same everywhere:
 - Metal4 trunks run up and down, one per net that leaves its row, joining its tracks;
 - C1 sits on Metal5 (bottom plate, Z1) and TopMetal1 (top plate, Y2C), reached by Via4 and
   TopVia1 tabs at its lower edge, above the trunks of Z1 and Y2C;
-- a bypass MIM's bottom plate (G) lands by a Via4 on G's trunk, which runs under the plate; its
-  top plate (B) reaches out by a TopMetal1 tab to a Metal5 island beside the plate, on B's trunk.
-  No other Via4 stands under a plate (checked), so the plates may cover any other trunk;
+- a MIM over the rows (MIM_ROWS) lands its bottom plate (G, Z2) by a Via4 on that net's trunk,
+  which runs under the plate; its top plate (B, Y1) reaches out by a TopMetal1 tab to a Metal5
+  island beside the plate, on its own trunk. No other Via4 stands under a plate (checked). A
+  bypass plate may cover any other trunk; the lead's nets are quiet, so no other trunk runs
+  under its plate (kept out when the trunks are placed, checked on the drawing);
 - an rppd longer than RPPD_SEG_MAX (the level shift's 76 um) is drawn as straight series
   segments side by side (LVS merges them by length; each joint adds two heads, +2.5% on the
   level shift's 38.7 kOhm at tt).
-Wells and taps (kit notes): one NWell over each PMOS row and its ntap1 (on the PMOS bodies'
-net), ptap1 at the ends of every substrate row on the NMOS bodies' net, all joined by metal.
+Wells and taps (kit notes): one NWell over each PMOS row and its ntap1 on WELL_NET (VDD), ptap1
+at the ends of every substrate row on the NMOS bodies' net, all joined by metal. A PMOS with its
+body on another net (MP1C on B1) gets an NWell of its own in its row, with its own ntap1 and
+dummies on that net, ISLAND_GAP from its neighbours; PMOS rows one over the other whose wells
+differ in net are set apart to the same rules. Taps stand closer in rows of tall actives, so that
+the far end of every active stays within LU.a's and LU.b's 20 um of a tie.
 """
 import argparse
 import json
@@ -92,9 +101,14 @@ TRACK_SPACE_MARGIN = 0.10                 # tracks sharing a row of the channel:
 ROW_GAP = 1.20                            # last track of a channel to the next row's outline
 TAP_W = 1.0                               # ntap1 1 um wide (NBL.a); ptap1 the same
 TAP_EVERY = 30.0                          # taps at most this far apart along a row (LU.a: 20 um to a tie)
+TAP_REACH = 19.5                          # a tie's reach over its row's actives, less a margin (LU.a, LU.b 20 um)
 SPLIT_W = 22.0                            # a wider MOS is drawn as parallel pieces with taps between
+FINGER_W_MAX = 18.0                       # a wider finger is folded: its far end keeps within the taps' reach
 NWELL_MARGIN = 0.50                       # NWell past the PMOS actives and ntap1 (NW.c 0.31)
 NWELL_END = 0.20                          # NWell past the end elements' outlines (the ntap1 wells)
+# wells on different nets, side by side in a row: the ntap1's nBuLay (its outline) apart (NBL.c),
+# their NWells apart (NW.b1) and each nBuLay from the other NWell (NBL.d)
+ISLAND_GAP = snap(max(rule("NBL_c"), rule("NW_b1") + 2 * NWELL_END, rule("NBL_d") + NWELL_END) + 0.1)
 C1_GAP = 4.0                              # top row's outline to C1's Metal5 edge (room for the tabs)
 C1_TAB = 3.0                              # plate tabs below C1's Metal5 edge
 BOTTOM_MARGIN = 1.0                       # last channel to the bottom edge, where the ports are
@@ -109,8 +123,10 @@ TAB_VIA_Y = 0.30                          # Via4 centre above the tabs' lower en
 CS_VIA_IN = 1.0                           # a bypass MIM's bottom-plate Via4 inside the plate's right Metal5 edge
 CS_ISLAND_GAP = 0.6                       # the plate's Metal5 to its top-plate island (Metal5 space 0.21)
 CS_TRUNKS_APART = snap(CS_VIA_IN + CS_ISLAND_GAP + ISLAND_W / 2)  # G's trunk to B's (2.0)
-# the row that each VCII's bypass MIM (XCS, B to G) sits over: the sensor NMOS, which holds B and G
-BYPASS_ROW = {"XV1": "sensor_n", "XV2": "sensor_n"}
+# MIMs over the rows, by name, and the group of their owner's rows that each sits over: each VCII's
+# bypass (XCS, B to G) over its sensor NMOS, which holds B and G; R2's lead (XCL, Y1 to Z2) over the
+# R1 and R2 strings, at R2's ends. The core's one other MIM is C1, above the rows.
+MIM_ROWS = {"XCS": "sensor_n", "XCL": "strings"}
 TOPVIA_Y = 1.10                           # TopVia1 centre above the tabs' lower end
 
 # ---- Placement: clusters of units in rows (each a reason, as the netlist gives one per device) ----
@@ -126,7 +142,7 @@ VCII_CLUSTERS = {
         ("XMP1", "XMP3"), "sensor source and X source interdigitated: X's class-A bias copies the sensor's (X offset)",
     ],
     "cascode_p": [
-        ("XMP1C",), "sensor cascodes, one row from the sources they sit on",
+        ("XMP1C",), "sensor cascodes, one row from the sources they sit on, in B1's own well (bodies on B1)",
         ("XMPS1", "XMPS2", "XMPS3", "XMPS4", "XMPS5"),
         "level shift's source into B: a series stack, its units together and in order, B to VDD",
     ],
@@ -166,6 +182,9 @@ QUIET = {"X2", "Y2", "Y2C", "Z1", "Z2", "Y1"}
 # top, and a trunk down the whole core put 100 fF of wire on it (25 fF of it beside PB's trunk),
 # against the schematic's 20 fF estimate.
 SIDE_PORTS = {"LINE"}
+# The shared NWells' net. A PMOS with its body on any other net (a cascode or follower with its body
+# on its source) is placed in a well of its own on that net, with its own ntap1, in the same row.
+WELL_NET = "VDD"
 R1_OWNER = "XB"      # R1's units: the rppd of the bank
 R2_OWNER = "XR2"     # R2's units
 CORE_CLUSTERS = {
@@ -306,6 +325,7 @@ class Element:
     def __init__(self, geo, nets, label):
         self.geo, self.nets, self.label = geo, nets, label
         self.x = 0.0
+        self.well = None          # the net of the well or substrate that it sits in
         g = geo
         if g.kind in ("nmos", "pmos"):
             self.x0 = min(g.bx0, GATE_X - VIA_PAD / 2 - GATE_CLEAR)
@@ -378,6 +398,21 @@ class Row:
     def pins(self):
         return [p for e in self.elems for p in e.pins()]
 
+    def islands(self):
+        """Runs of neighbouring elements on one well net: [(net, elements)]."""
+        out = []
+        for e in self.elems:
+            if out and out[-1][0] == e.well:
+                out[-1][1].append(e)
+            else:
+                out.append((e.well, [e]))
+        return out
+
+    def well_top(self):
+        """NWell's top edge above the row's baseline."""
+        ytop = max((e.geo.act[3] for e in self.elems if e.geo.kind == "pmos"), default=0.0)
+        return max(ytop, TAP_W) + NWELL_MARGIN
+
 
 # ------------------------------------------------------------------------------------------
 # Placement
@@ -413,12 +448,27 @@ class Cluster:
         for k in range(n):
             parts = [s[len(s) * k // n: len(s) * (k + 1) // n] for s in self.seqs]
             parts = [p for p in parts if p]
-            out.append(self.mix(*parts) if len(parts) == 2 else [e for p in parts for e in p])
+            piece = self.mix(*parts) if len(parts) == 2 else [e for p in parts for e in p]
+            # A pair piece with an odd count of each device (A B B A A B) is not common-centroid
+            # in itself: every other piece is mirrored, so that the rows together are.
+            if self.mix is interdigitate and len(parts) == 2 and len(parts[0]) % 2 and k % 2:
+                piece = piece[::-1]
+            out.append(piece)
         return [p for p in out if p]
 
     def width(self, elems):
         w = sum(e.width() + ELEM_GAP for e in elems)
-        return w + (2 * (elems[0].width() + ELEM_GAP) if self.dummies else 0)
+        return w + (2 * (Element(elems[0].finger, {}, "").width() + ELEM_GAP) if self.dummies else 0)
+
+    def count(self, room):
+        """The fewest pieces that each fit in `room`. A pair is cut only where both devices' units
+        share out evenly, so that the two stay matched piece by piece; None if nothing fits."""
+        even = [n for n in range(1, 65) if all(len(s) % n == 0 for s in self.seqs)]
+        for ns in ((even if self.mix is interdigitate and len(self.seqs) == 2 else []), range(1, 65)):
+            for n in ns:
+                if max(self.width(p) for p in self.pieces(n)) <= room:
+                    return n
+        return None
 
 
 def split_long(d):
@@ -440,35 +490,56 @@ def split_long(d):
     return out
 
 
+def fold(d):
+    """Finger count for a MOS whose fingers are wider than FINGER_W_MAX: the least even count
+    whose finger width is on the grid. LVS compares the total width only, so the drawing may
+    fold a device that the netlist gives in fewer fingers."""
+    if d.kind not in ("nmos", "pmos") or d.w / d.ng <= FINGER_W_MAX + 1e-9:
+        return d.ng
+    for ng in range(2, 201, 2):
+        finger = d.w / ng
+        if finger <= FINGER_W_MAX + 1e-9 and abs(snap(finger) - finger) < 1e-9:
+            return ng
+    raise LayoutError(f"{d.path}: w = {d.w:g} um folds into no finger width on the grid")
+
+
+def shares(total, k, step):
+    """`total` shared out as evenly as possible over k pieces, in multiples of `step`."""
+    q, r = divmod(total // step, k)
+    return [(q + (1 if i < r else 0)) * step for i in range(k)]
+
+
 def split_wide(devices):
-    """A MOS wider than SPLIT_W is drawn as parallel pieces of even finger counts (same finger
-    width), so that well and substrate taps can sit between them (latch-up, LU.a); LVS merges
-    parallel devices and compares the total width. A long rppd is drawn in series segments
-    (split_long)."""
-    out = []
+    """A MOS longer than SPLIT_W (whole um) is drawn as parallel pieces of equal (or near equal,
+    even where it can) finger counts, so that well and substrate taps can sit between them
+    (latch-up, LU.a); LVS merges parallel devices and compares the total width. Fingers wider
+    than FINGER_W_MAX are folded first (fold). A long rppd is drawn in series segments
+    (split_long). Returns the drawn devices and a note for each folded one."""
+    out, notes = [], {}
     for d in devices:
         if d.kind == "rppd" and d.l > RPPD_SEG_MAX + 1e-9:
             out += split_long(d)
             continue
-        pitch = d.l + SD_PITCH
-        if d.kind not in ("nmos", "pmos") or d.ng * pitch <= SPLIT_W:
+        if d.kind not in ("nmos", "pmos"):
             out.append(d)
             continue
-        k = -(-int(d.ng * pitch) // int(SPLIT_W))
-        base = (d.ng // k) // 2 * 2 or 1
-        counts = [base] * k
-        rest = d.ng - base * k
-        i = 0
-        while rest > 0:
-            step = 2 if rest >= 2 else 1
-            counts[i % k] += step
-            rest -= step
-            i += 1
+        ng = fold(d)
+        if ng != d.ng:
+            notes[d.path] = (f"{d.path}: w = {d.w:g} um drawn in {ng} fingers of {d.w / ng:g} um "
+                             f"(netlist ng = {d.ng}); give ng = {ng} in the netlist so that the schematic "
+                             f"has the drawn junctions")
+        k = min(ng, max(1, -(-int(ng * (d.l + SD_PITCH)) // int(SPLIT_W))))
+        counts = shares(ng, k, 2 if ng % 2 == 0 and ng >= 2 * k else 1)
+        if k == 1:
+            if ng != d.ng:
+                d = netlist.Device(d.path, d.kind, d.nets, d.w, d.l, ng, d.unit, d.m)
+            out.append(d)
+            continue
         for j, n in enumerate(counts):
-            p = netlist.Device(d.path, d.kind, d.nets, d.w * n / d.ng, d.l, n, d.unit, d.m)
+            p = netlist.Device(d.path, d.kind, d.nets, d.w * n / ng, d.l, n, d.unit, d.m)
             p.piece = j
             out.append(p)
-    return out
+    return out, list(notes.values())
 
 
 def plan_rows(devices, geos, sub_net, well_net):
@@ -479,7 +550,9 @@ def plan_rows(devices, geos, sub_net, well_net):
     rows = []
 
     def unit(d):
-        return Element(geos[cell_name(d.kind, d.w, d.l, d.ng)], d.nets, f"{d.path}[{d.unit}]")
+        e = Element(geos[cell_name(d.kind, d.w, d.l, d.ng)], d.nets, f"{d.path}[{d.unit}]")
+        e.finger = geos[cell_name(d.kind, d.w / d.ng, d.l, 1)] if d.kind in ("nmos", "pmos") else e.geo
+        return e
 
     def take(owner, name):
         ds = by_owner_name.get((owner, name), [])
@@ -539,13 +612,26 @@ def plan_rows(devices, geos, sub_net, well_net):
             raise LayoutError(f"{d.path}: no row takes a {d.kind}")
         used.add(id(d))
 
-    # fill rows: clusters in order, taps at both ends and at least every TAP_EVERY um
+    # fill rows: clusters in order, taps at both ends and at least every TAP_EVERY um (less in a
+    # row of tall actives); in a PMOS row each body net off WELL_NET opens a well of its own
+    def well_of(cl, kind):
+        if kind == "n":
+            return sub_net
+        nets = {e.nets["b"] for q in cl.seqs for e in q}
+        if len(nets) != 1:
+            raise LayoutError(f"a cluster ({cl.why}) has its PMOS bodies on {sorted(nets)}")
+        return nets.pop()
+
     out = []
     for owner, group, kind, clusters in rows:
         tap_geo = geos["ntap1" if kind == "p" else "ptap1"]
-        rail = well_net if kind == "p" else sub_net
         name = f"{owner or 'core'}/{group}"
-        st = {"row": None, "x": 0.0, "tap": 0.0}
+        tall = max((e.geo.act[3] for cl in clusters for q in cl.seqs for e in q
+                    if e.geo.kind in ("nmos", "pmos")), default=0.0)
+        reach = (max(TAP_REACH ** 2 - max(tall - TAP_W, 0.0) ** 2, 1.0)) ** 0.5
+        every = min(TAP_EVERY, 2 * reach)
+        wells = [well_of(cl, kind) for cl in clusters]
+        st = {"row": None, "x": 0.0, "tap": 0.0, "well": wells[0] if wells else (sub_net if kind == "n" else well_net)}
 
         def new_row():
             st["row"] = Row(name + ("+" * sum(1 for r in out if r.name.startswith(name))), kind)
@@ -555,28 +641,46 @@ def plan_rows(devices, geos, sub_net, well_net):
 
         def put(e):
             e.x = st["x"] - e.x0
+            e.well = st["well"]
             st["row"].elems.append(e)
             st["x"] = e.x + e.x1 + ELEM_GAP
 
         def tap():
             r = st["row"]
-            if r.elems and r.elems[-1].geo.kind in ("ntap1", "ptap1"):
+            if r.elems and r.elems[-1].geo.kind in ("ntap1", "ptap1") and r.elems[-1].well == st["well"]:
                 return
-            put(Element(tap_geo, {"tap": rail}, f"tap {rail}"))
+            put(Element(tap_geo, {"tap": st["well"]}, f"tap {st['well']}"))
             st["tap"] = st["x"]
 
+        def island(well):
+            """Closes the well in hand with its tap and opens one on `well`, ISLAND_GAP apart."""
+            if well == st["well"]:
+                return
+            r = st["row"]
+            if len(r.elems) == 1:          # only the row's opening tap: it changes net
+                r.elems.clear()
+                st["x"], st["well"] = 0.0, well
+                tap()
+                return
+            tap()
+            st["x"] += ISLAND_GAP - ELEM_GAP
+            st["well"] = well
+            tap()
+
         def dummy(e):
-            return Element(e.geo, {"d": rail, "g": rail, "s": rail, "b": rail}, f"dummy beside {e.label}")
+            """One finger of the unit beside it, on the well's net: its outer finger sees the same edge."""
+            rail = st["well"]
+            return Element(e.finger, {"d": rail, "g": rail, "s": rail, "b": rail}, f"dummy beside {e.label}")
 
         def place(cl, elems):
-            """One piece: dummies at its ends, a tap at its middle if it is wider than TAP_EVERY."""
+            """One piece: dummies at its ends, taps inside it if it is wider than the taps' spacing."""
             w = cl.width(elems)
-            if st["x"] - st["tap"] + w > TAP_EVERY and len(st["row"].elems) > 1:
+            if st["x"] - st["tap"] + w > every and len(st["row"].elems) > 1:
                 tap()
             seq = list(elems)
-            if w > TAP_EVERY:
-                mid = len(seq) // 2
-                seq = seq[:mid] + [None] + seq[mid:]
+            cuts = -(-int(w * 1000) // int(every * 1000))
+            for c in range(cuts - 1, 0, -1):
+                seq.insert(len(elems) * c // cuts, None)
             if cl.dummies:
                 put(dummy(elems[0]))
             for e in seq:
@@ -587,22 +691,30 @@ def plan_rows(devices, geos, sub_net, well_net):
             if cl.dummies:
                 put(dummy(elems[-1]))
 
-        room = ROW_MAX_W - 2 * (TAP_W + ELEM_GAP)
+        tap_w = tap_geo.bx1 - tap_geo.bx0
+        room = ROW_MAX_W - 2 * (tap_w + ELEM_GAP)
         new_row()
-        for cl in clusters:
+        for cl, well in zip(clusters, wells):
             whole = cl.pieces(1)[0]
-            if st["x"] + cl.width(whole) + TAP_W <= ROW_MAX_W:
+            extra = 0.0 if well == st["well"] else 2 * (tap_w + ELEM_GAP) + ISLAND_GAP - ELEM_GAP
+            if st["x"] + extra + cl.width(whole) + tap_w <= ROW_MAX_W:
+                island(well)
                 place(cl, whole)
                 continue
-            n = 1
-            while n < 64 and max(cl.width(p) for p in cl.pieces(n)) > room:
-                n += 1
+            n = cl.count(room)
+            if n is None:
+                raise LayoutError(f"a unit of a cluster ({cl.why}) is wider than a row")
             if n > 1 and getattr(cl, "series", False):
                 raise LayoutError(f"a series cluster ({cl.why}) is wider than a row")
+            if cl.mix is interdigitate and any(len(q) % n for q in cl.seqs):
+                notes.append(f"{name}: a pair ({cl.why}) cut into {n} uneven pieces")
             for p in cl.pieces(n):
                 if len(st["row"].elems) > 1:
                     tap()
+                    st["well"] = well
                     new_row()
+                else:
+                    island(well)
                 place(cl, p)
         tap()
     return out, notes
@@ -635,21 +747,50 @@ def left_edge(intervals, gap, quiet=()):
     return where, n + len(tracks)
 
 
-def assign_trunks(spans, preferred, fixed, x_lo, x_hi, quiet=()):
+def plate_reach(rows, k, height):
+    """The stretch of rows that a plate `height` tall, centred on row k's body, may cover, as
+    (first, last) positions: row k's body is 2k, the channel under it 2k + 1. Channels are taken
+    at their least height, so the stretch is never short."""
+    least = CHAN_TOP + TRACK_W / 2 + ROW_GAP
+    ends = []
+    for step in (-1, 1):
+        rem, j, pos = height / 2 - rows[k].top() / 2, k, 2 * k
+        while rem > 0:
+            c = j if step > 0 else j - 1          # the channel next to body j, on this side
+            if c < 0:
+                break
+            pos, rem = 2 * c + 1, rem - least
+            j += step
+            if rem <= 0 or not 0 <= j < len(rows):
+                break
+            pos, rem = 2 * j, rem - rows[j].top()
+        ends.append(pos)
+    return tuple(ends)
+
+
+def blocks(zone, span, x):
+    """Whether a trunk at x over channels span = (a, b) runs under a keep-out zone (x0, x1, first, last)."""
+    x0, x1, first, last = zone[:4]
+    a, b = span
+    return 2 * a + 1 <= last and 2 * b + 1 >= first and x0 - 1e-6 <= x <= x1 + 1e-6
+
+
+def assign_trunks(spans, preferred, fixed, x_lo, x_hi, quiet=(), keepout=()):
     """Metal4 trunk x for each net; spans are (first, last) channel indices (C1 = -1). A quiet
-    net keeps two pitches from its neighbours."""
+    net keeps two pitches from its neighbours; no net runs under a keep-out zone but its own
+    (zone, nets)."""
     placed = []
     xs = {}
 
-    def free(x, a, b, q):
+    def free(x, a, b, q, net=None):
         for x2, a2, b2, q2 in placed:
             if a <= b2 and a2 <= b and abs(x - x2) < TRUNK_PITCH * (2 if q or q2 else 1) - 1e-6:
                 return False
-        return True
+        return all(net in z[4] or not blocks(z, (a, b), x) for z in keepout)
 
     for net, x in fixed.items():
         a, b = spans[net]
-        if not free(x, a, b, net in quiet):
+        if not free(x, a, b, net in quiet, net):
             raise LayoutError(f"fixed trunk of {net} collides")
         placed.append((x, a, b, net in quiet))
         xs[net] = x
@@ -660,7 +801,7 @@ def assign_trunks(spans, preferred, fixed, x_lo, x_hi, quiet=()):
         for k in range(0, 4000):
             for s in ((1,) if k == 0 else (1, -1)):
                 x = snap(p + s * k * TRUNK_PITCH / 2)
-                if x_lo <= x <= x_hi and free(x, a, b, net in quiet):
+                if x_lo <= x <= x_hi and free(x, a, b, net in quiet, net):
                     break
             else:
                 continue
@@ -679,32 +820,34 @@ def build(out_dir, png):
     ports, devices, dropped = netlist.load(paths, TOP)
     netlist.without_estimates(paths, os.path.join(out_dir, f"{TOP}.schematic.spice"))
 
-    # wells and substrate: every NMOS body and rppd body on one net (the substrate), every
-    # PMOS body on one net (the NWells); the drawn core has no isolated wells
+    # wells and substrate: every NMOS body and rppd body on one net (the substrate; the drawn
+    # core has no isolated p-wells), PMOS bodies on WELL_NET or each in a well of its own
     nb = {d.nets["b"] for d in devices if d.kind == "nmos"} | {d.nets["bn"] for d in devices if d.kind == "rppd"}
-    pb = {d.nets["b"] for d in devices if d.kind == "pmos"}
-    if len(nb) != 1 or len(pb) != 1:
-        raise LayoutError(f"bodies on more than one net: substrate {sorted(nb)}, NWell {sorted(pb)}")
-    sub_net, well_net = nb.pop(), pb.pop()
+    if len(nb) != 1:
+        raise LayoutError(f"NMOS and rppd bodies on more than one net: {sorted(nb)}")
+    if WELL_NET not in ports:
+        raise LayoutError(f"the shared NWells' net {WELL_NET} is no port")
+    sub_net, well_net = nb.pop(), WELL_NET
 
-    drawn = split_wide(devices)
-    cells = make_device_cells(drawn, out_dir)
+    drawn, folded = split_wide(devices)
+    fingers = [netlist.Device(d.path, d.kind, d.nets, d.w / d.ng, d.l, 1, d.unit, d.m)
+               for d in drawn if d.kind in ("nmos", "pmos") and d.ng > 1]
+    cells = make_device_cells(drawn + fingers, out_dir)
     geos = {}
     for name, c in cells.items():
         kind = name.split("_")[0] if not name.endswith("tap1") else name
         geos[name] = Geometry(c, kind)
-    # MIMs: C1 (the core's own) above the rows; each VCII's bypass CS over that VCII's sensor rows
-    c1s = [d for d in devices if d.kind == "cmim" and not d.owner]
-    if len(c1s) != 1:
-        raise LayoutError(f"the core has {len(c1s)} cap_cmim of its own, the floor plan draws one (C1)")
+    # MIMs: C1 (the core's own, not in MIM_ROWS) above the rows; the others over their rows
+    over = [d for d in devices if d.kind == "cmim" and d.name in MIM_ROWS]
+    c1s = [d for d in devices if d.kind == "cmim" and d.name not in MIM_ROWS]
+    if len(c1s) != 1 or c1s[0].owner:
+        raise LayoutError(f"cap_cmim not named in MIM_ROWS: {[d.path for d in c1s]}; the floor plan "
+                          f"draws one of the core's own (C1) above the rows")
     c1 = c1s[0]
     c1_geo = geos[cell_name("cmim", c1.w, c1.l, c1.ng)]
-    bypass = [d for d in devices if d.kind == "cmim" and d.owner]
-    for d in bypass:
-        if d.owner not in BYPASS_ROW:
-            raise LayoutError(f"{d.path}: no row of its VCII is named for a cap_cmim")
 
     rows, notes = plan_rows([d for d in drawn if d.kind != "cmim"], geos, sub_net, well_net)
+    notes = folded + notes
 
     # rows centred under C1 (on the grid)
     x_lo = 0.0
@@ -724,10 +867,10 @@ def build(out_dir, png):
     for n in ports:
         if n not in net_rows:
             raise LayoutError(f"port {n} reaches no device")
-    # each bypass MIM's anchor: the first row of its VCII's sensor NMOS, which its plates' Via4 reach
+    # each MIM's anchor over the rows: the first row of its group, which its plates' Via4 reach
     anchor = {}
-    for d in bypass:
-        name = f"{d.owner}/{BYPASS_ROW[d.owner]}"
+    for d in over:
+        name = f"{d.owner or 'core'}/{MIM_ROWS[d.name]}"
         ks = [i for i, r in enumerate(rows) if r.name == name]
         if not ks:
             raise LayoutError(f"{d.path}: row {name} not found")
@@ -742,7 +885,7 @@ def build(out_dir, png):
             a = -1
         if n in ports and n not in SIDE_PORTS:
             b = len(rows)
-        for d in bypass:
+        for d in over:
             if n in (d.nets["plus"], d.nets["minus"]):
                 k = anchor[d.path]
                 a, b = min(a, k - 1), max(b, k)
@@ -759,33 +902,47 @@ def build(out_dir, png):
     if abs(xt - xb) < C1_TABS_APART:
         xt = snap(xb + C1_TABS_APART if xb + C1_TABS_APART <= tab_hi else xb - C1_TABS_APART)
     fixed = {bot_net: xb, top_net: xt}
-    # each bypass MIM: its bottom plate (G) over its Via4 on G's trunk, 1 um inside the plate's
-    # right edge; its top plate (B) by a TopMetal1 tab to a Metal5 island right of the plate, on
-    # B's trunk; both trunks near their pins, clear of the trunks already fixed
-    cs_at = {}
-    for d in bypass:
+    # each MIM over the rows: its bottom plate over its Via4 on the bottom plate's trunk, 1 um
+    # inside the plate's right edge; its top plate by a TopMetal1 tab to a Metal5 island right of
+    # the plate, on the top plate's trunk; both trunks near their pins, clear of the trunks already
+    # fixed. A plate whose nets are both quiet (R2's lead) keeps every other trunk from under it,
+    # over each row and channel that it may reach (keepout).
+    mim_at, keepout = {}, []
+    for d in over:
         g = geos[cell_name("cmim", d.w, d.l, d.ng)]
-        bnet, gnet = d.nets["plus"], d.nets["minus"]
-        lo = x_lo + (g.m5[2] - g.m5[0]) - CS_VIA_IN        # the plate stays inside the outline
+        upper, lower = d.nets["plus"], d.nets["minus"]
+        plate_w = g.m5[2] - g.m5[0]
+        lo = x_lo + plate_w - CS_VIA_IN        # the plate stays inside the outline
         hi = x_lo + width - TRUNK_EDGE - CS_TRUNKS_APART
-        want = snap(min(max((preferred[bnet] + preferred[gnet]) / 2, lo), hi))
+        want = snap(min(max((preferred[upper] + preferred[lower]) / 2, lo), hi))
+        quiet = upper in QUIET and lower in QUIET
+        reach = plate_reach(rows, anchor[d.path], g.m5[3] - g.m5[1])
 
         def clear(x, n):
             a, b = spans[n]
             for m, x2 in fixed.items():
                 a2, b2 = spans[m]
-                if a <= b2 and a2 <= b and abs(x - x2) < TRUNK_PITCH * (2 if m in QUIET else 1) - 1e-6:
+                if a <= b2 and a2 <= b and abs(x - x2) < TRUNK_PITCH * (2 if {m, n} & QUIET else 1) - 1e-6:
                     return False
             return True
+
+        def zone(x):
+            return (snap(x + CS_VIA_IN - plate_w - TRUNK_PITCH), snap(x + CS_VIA_IN + TRUNK_PITCH)) + reach
+
+        def out_of_way(x):
+            z = zone(x)
+            return not quiet or all(m in (upper, lower) or not blocks(z, spans[m], x2) for m, x2 in fixed.items())
         for k in range(0, 400):
             xg = snap(want + (k // 2 + 1) * TRUNK_PITCH / 2 * (1 if k % 2 else -1)) if k else want
-            if lo <= xg <= hi and clear(xg, gnet) and clear(xg + CS_TRUNKS_APART, bnet):
+            if lo <= xg <= hi and clear(xg, lower) and clear(xg + CS_TRUNKS_APART, upper) and out_of_way(xg):
                 break
         else:
             raise LayoutError(f"{d.path}: no room for its plates' trunks")
-        fixed[gnet], fixed[bnet] = xg, snap(xg + CS_TRUNKS_APART)
-        cs_at[d.path] = (g, xg)
-    trunks = assign_trunks(spans, preferred, fixed, x_lo + TRUNK_EDGE, x_lo + width - TRUNK_EDGE, QUIET)
+        fixed[lower], fixed[upper] = xg, snap(xg + CS_TRUNKS_APART)
+        mim_at[d.path] = (g, xg)
+        if quiet:
+            keepout.append(zone(xg) + ({upper, lower},))
+    trunks = assign_trunks(spans, preferred, fixed, x_lo + TRUNK_EDGE, x_lo + width - TRUNK_EDGE, QUIET, keepout)
     # side ports: out of the channel under their lowest row, toward the nearer edge
     side = {}
     for n in SIDE_PORTS & set(ports):
@@ -817,16 +974,22 @@ def build(out_dir, png):
         chan.append((where, ntr, {n: (lo, hi) for lo, hi, n in ints}))
 
     # ---- rows from the top down ----
+    # PMOS rows one over the other with wells on different nets: their NWells and the ntap1s'
+    # nBuLay apart (NW.b1, NBL.c, NBL.d)
+    nbl = -geos["ntap1"].by0
     y = 0.0
     for i, r in enumerate(rows):
         r.y = snap(y - r.top())
+        if i and r.kind == "p" and rows[i - 1].kind == "p" and \
+                len({e.well for e in r.elems} | {e.well for e in rows[i - 1].elems}) > 1:
+            need = max(NWELL_MARGIN + rule("NW_b1") + r.well_top(), nbl + rule("NBL_d") + r.well_top(),
+                       NWELL_MARGIN + rule("NBL_d") + TAP_W + nbl, 2 * nbl + rule("NBL_c") + TAP_W)
+            r.y = min(r.y, snap(rows[i - 1].y - need - 0.003))
         y = r.y - CHAN_TOP - (chan[i][1] - 1) * TRACK_PITCH - TRACK_W / 2 - ROW_GAP
     y_bottom = snap(y + ROW_GAP - BOTTOM_MARGIN)
 
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     top = lib.new_cell(TOP)
-    for c in cells.values():
-        lib.add(c)
     cv = Canvas(top)
 
     def track_y(i, n):
@@ -844,11 +1007,10 @@ def build(out_dir, png):
             ty = track_y(i, n)
             cv.rect("Metal3", lo, ty - TRACK_W / 2, hi, ty + TRACK_W / 2)
         if r.kind == "p":
-            xs0 = min(e.x + e.x0 for e in r.elems)
-            xs1 = max(e.x + e.x1 for e in r.elems)
-            ytop = max(e.geo.act[3] for e in r.elems if e.geo.kind == "pmos")
-            cv.rect("NWell", xs0 - NWELL_END, r.y - NWELL_MARGIN, xs1 + NWELL_END,
-                    r.y + max(ytop, TAP_W) + NWELL_MARGIN)
+            for _, es in r.islands():
+                xs0 = min(e.x + e.x0 for e in es)
+                xs1 = max(e.x + e.x1 for e in es)
+                cv.rect("NWell", xs0 - NWELL_END, r.y - NWELL_MARGIN, xs1 + NWELL_END, r.y + r.well_top())
 
     # ---- C1 and its tabs ----
     c1_y = snap(rows[0].y + rows[0].top() + C1_GAP - m5[1])
@@ -867,20 +1029,20 @@ def build(out_dir, png):
     cv.box("TopVia1", xt, tab_y + TOPVIA_Y, tv, tv)
     cv.via("Metal4", "Metal5", xt, tab_y + TAB_VIA_Y)
 
-    # ---- bypass MIMs over their VCIIs' sensor rows ----
+    # ---- MIMs over the rows: bypasses over their VCIIs' sensor rows, R2's lead over the strings ----
     attach = {bot_net: [tab_y + TAB_VIA_Y], top_net: [tab_y + TAB_VIA_Y]}
     plates = [(c1_x + m5[0], c1_y + m5[1], c1_x + m5[2], c1_y + m5[3], c1.path)]
-    for d in bypass:
-        g, xg = cs_at[d.path]
+    for d in over:
+        g, xg = mim_at[d.path]
         bnet, gnet = d.nets["plus"], d.nets["minus"]
         xb_ = snap(xg + CS_TRUNKS_APART)
         r = rows[anchor[d.path]]
         yv = snap(r.y + r.top() / 2)                 # both Via4 in the anchor row's body
-        cx = snap(xg + CS_VIA_IN - g.m5[2])          # plate's right Metal5 edge CS_VIA_IN right of G's via
+        cx = snap(xg + CS_VIA_IN - g.m5[2])          # plate's right Metal5 edge CS_VIA_IN right of its via
         cy = snap(yv - (g.m5[1] + g.m5[3]) / 2)      # plate centred on the vias' height
         top.add(gdstk.Reference(g.cell, (cx, cy)))
         plates.append((cx + g.m5[0], cy + g.m5[1], cx + g.m5[2], cy + g.m5[3], d.path))
-        cv.via("Metal4", "Metal5", xg, yv)           # bottom plate (G) straight down to its trunk
+        cv.via("Metal4", "Metal5", xg, yv)           # bottom plate straight down to its trunk
         iy = snap(yv - TAB_VIA_Y)                    # island under the top tab, Via4 at yv
         if xb_ - ISLAND_W / 2 - (cx + g.m5[2]) < CS_ISLAND_GAP - 1e-6:
             raise LayoutError(f"{d.path}: its island is too near its plate")
@@ -903,6 +1065,7 @@ def build(out_dir, png):
             attach.setdefault(n, []).append(y_bottom + VIA_PAD / 2)
 
     # ---- trunks: from their highest to their lowest attachment (tracks, MIM vias, port pins) ----
+    trunk_at = {}
     for n, x in trunks.items():
         ys = list(attach.get(n, []))
         for i in range(max(spans[n][0], 0), min(spans[n][1], len(rows) - 1) + 1):
@@ -912,10 +1075,20 @@ def build(out_dir, png):
         if len(ys) < 2:
             raise LayoutError(f"trunk of {n} joins {len(ys)} point")
         cv.rect("Metal4", x - TRUNK_W / 2, min(ys) - VIA_PAD / 2, x + TRUNK_W / 2, max(ys) + VIA_PAD / 2)
-    # no Via4 but a plate's own under a bypass plate
+        trunk_at[n] = (x, min(ys) - VIA_PAD / 2, max(ys) + VIA_PAD / 2)
+    # no trunk but its own under a plate with quiet nets (the keep-out, checked on the drawing)
+    for p in plates[1:]:
+        d = next(q for q in over if q.path == p[4])
+        mine = {d.nets["plus"], d.nets["minus"]}
+        if not mine <= QUIET:
+            continue
+        for n, (x, y0, y1) in trunk_at.items():
+            if n not in mine and p[0] - TRUNK_W / 2 < x < p[2] + TRUNK_W / 2 and y0 < p[3] and p[1] < y1:
+                raise LayoutError(f"{d.path}: the trunk of {n} runs under its plate")
+    # no Via4 but a plate's own under a plate over the rows
     v4 = LAYERS["Via4"]
     for p in plates[1:]:
-        d = next(q for q in bypass if q.path == p[4])
+        d = next(q for q in over if q.path == p[4])
         for poly in top.polygons:
             if (poly.layer, poly.datatype) != v4:
                 continue
@@ -937,7 +1110,8 @@ def build(out_dir, png):
         cv.label("Metal4", n, x, y_bottom + PIN_L / 2)
 
     gds = os.path.join(out_dir, f"{TOP}.gds")
-    # keep only the cells in use
+    # only the cells in use (one-finger dummies are made for every multi-finger MOS)
+    lib.add(*top.dependencies(True))
     lib.write_gds(gds)
     (bx0, by0), (bx1, by1) = top.bounding_box()
     report = {
@@ -981,7 +1155,7 @@ def plot(top, png):
     ax.tick_params(labelsize=6)
     ax.set_title(f"albanc_core as drawn (make layout: layout/core.py, the GDS before extraction), "
                  f"{x1 - x0:.1f} x {y1 - y0:.1f} um: C1, VCII #1, VCII #2 (bypass MIMs over their sensors), "
-                 f"R1 and R2, the bank's switches",
+                 f"R1 and R2 (R2's lead over them), the bank's switches",
                  fontsize=7)
     fig.tight_layout()
     fig.savefig(png)

@@ -16,9 +16,9 @@ Albanc VCII block bench (blk_vcii): one albanc_vcii under the core's loads, at t
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 IREF vref ibias 10u
-XBIAS ibias nb nbc pb pbc vby vbx pbw yl vdd 0 albanc_bias
+XBIAS ibias nb nbc pb pbc vby vbx vby1 vbx1 pbw vdd 0 albanc_bias
 IREFB vref ibiasb 10u
-XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb pbwb ylb vdd 0 albanc_bias
+XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb vby1b vbx1b pbwb vdd 0 albanc_bias
 
 * -- XA: Y's input impedance and beta under C1, R1 and R2 --
 VZ1 z1s 0 dc 0.26
@@ -35,7 +35,7 @@ VYL yl 0 dc 0.26
 
 * -- XB: alpha, Cx, Rx, Rz with X driven as the line --
 VXB x_b 0 dc {vx} ac 1
-XB y_b x_b z_b pbb pbwb ylb nbb vbyb vbxb vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u
+XB y_b x_b z_b pbb pbwb z_b nbb vby1b vbx1b vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u wsh=4u lsh=1u wcg=4u lcg=2u lrs=114u wpc=20u
 XC1B yc z_b cap_cmim w=51.6u l=51.6u
 VYC yc 0 dc 0.26
 XR2B y_b yl2 0 albanc_r2

@@ -79,3 +79,44 @@ placed between its buffer and sensor rows lie across X2's trunk (buffer NMOS gat
 resistors): X2 43.7 fF, Z2 22.0 fF. Fix: they go above VCII #2's buffer: X2 40.4 fF, Z2 18.1 fF
 (extracted, the same netlist and script but for the row order), still above the architecture's
 30 fF; the copy pairs, interdigitated over whole rows, set its length as before.
+
+## Third cut: wells of their own, R2's lead, larger shunts and long X1 sources
+
+The third cut's provisional netlist moves MP1C's body onto its source B1 in both VCIIs, adds the
+lead XCL (cap_cmim 8.2 × 8.2 um, Y1 to Z2), draws MN2 and MN3 at 4/0.5 um a unit and gives X1's
+sources lpx = 4 um at wpx = 34 um. Runs as above: DRC clean and LVS matched on the first drawing
+that the script accepted, and the fault rppd_far_head still fails LVS. Every MOS and rppd body but
+the PMOS ones stays on the substrate's net.
+
+**The script refused MP1C's body.** `bodies on more than one net: substrate ['VSS'], NWell
+['VDD', 'XV1.B1', 'XV2.B1']`. Cause: every PMOS row had one
+NWell on one body net. Fix: a PMOS whose body is not on VDD opens a well of its own in its row, on
+its body net, with its own ntap1 and dummies on that net. Wells of different nets stand 3.3 um apart
+in a row (nBuLay of the ntap1s 3.2 um apart, NBL.c; NW.b1 and NBL.d hold with it), and PMOS rows one
+over the other whose wells differ in net are set apart by the same rules. The follower that may
+come in VCII #1 gets the same treatment by its body net. Note that the extraction carries no
+junction capacitance of these wells to the substrate: B1's well is 227 um² (63 um of edge) in VCII
+#1 and 349 um² (85 um) in VCII #2.
+
+**The first MIM trunks of the lead collided.** `fixed trunk of Z2 collides`. Cause: the search
+for a MIM's trunks kept two pitches only from a quiet neighbour, while the trunk placement keeps
+them when either net is quiet. Fix: the search applies the same rule. The lead sits over the R1 and
+R2 strings, where R2's ends are, and no other trunk runs under its plate (kept out when the
+trunks are placed, checked on the drawing). Extracted: Y1 37.7 fF, Z2 22.9 fF, 3.6 fF of wire
+between them beside the lead's 0.1 pF.
+
+**X1's sources at 4 um.** Units 34 um wide in one finger would reach 34 um above the row's taps
+(LU.a, 20 um). Fix: a finger wider than 18 um is folded into an even count (two of 17 um here,
+reported with a request to give the netlist ng = 2), and taps stand closer in rows of tall actives.
+Two units of each with their dummies then no longer fit a row as A B B A (55.1 um against the
+52.6 um left between a row's end taps); the pair is cut only where both devices' units share out evenly, and pieces with one unit of each are
+mirrored row by row (A B over B A), so the four rows keep a common centroid. Dummies are one
+finger of their neighbour's unit. At lpx = 3 um (wpx = 25.5 um) the pair fits two rows of A B B A
+and the core is 19,082 um².
+
+**Rows wider than C1.** VCII #1's cascode row, B1's well beside the level shift's stack, came out
+57.1 um wide. Cause: the fit counted each ntap1 at 1.0 um, while its outline is 1.48 um. Fix: the
+fit counts the tap's outline, and the stack wraps to a row of its own.
+
+Result (provisional sizes): 53.7 × 406.1 um, 21,801 um², core_bw_ratio_code6 2.69 at fast_hot
+(signoff/core.toml, drc, lvs, pex and spec).
