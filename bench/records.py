@@ -17,10 +17,12 @@ signoff/albanc.toml and adds them (checked with `signoff validate`). thd and noi
 corner's worst points, chosen from the codes run (see WORST below); --full runs them at all 80.
 Mismatch: 30 fixed-seed samples (signoff's seeds 1..30) at the locked corners slow_cold and slow_hot,
 of peak and of startup (its DC current out of X1, idc_x1_ua, or shift_100k_mv where the startup
-bench does not print it yet).
+bench does not print it yet). Named crossings (CROSSINGS below: the worst crossing for peaking, design
+review R25) run with the 80 points and get a section of their own beside their locked twin.
 
-modes (design review R3, R4, R12): the mode decks of bench/modes/ at the five locked corners; each
-prints its figures and outcome_pass.
+modes (design review R3, R4, R12, R28, P2): the mode decks of bench/modes/ at the five locked corners;
+each prints its figures and outcome_pass, except the two that document a range (mode_leastline,
+mode_range).
 
 Netlists: as the configuration gives them (a drawn cell is simulated extracted, as the sign-off
 judges it), or with --schematic every cell's schematic; the record names which cells were which.
@@ -54,6 +56,16 @@ SUPPLIES = [1.08, 1.32]
 LOCKED = ["tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold"]
 MC_CORNERS = ["slow_cold", "slow_hot"]
 
+# Named crossings: PVT points that a review found worse than the locked corners. Each is run by every
+# make corners (added when --mos leaves it out) and shown beside its locked twin.
+CROSSINGS = [
+    dict(finding="R25", title="Worst crossing for peaking", key="corners:worst_crossing_peak",
+         mos="ss", res="bcs", cap="wcs", temp=-20, vdd=1.32,
+         twin=dict(mos="ff", res="wcs", cap="wcs", temp=-20, vdd=1.32, label="fast_cold"),
+         figures=[("peak", "top_10k_db"), ("peak", "mid_2k_db"), ("peak", "top_100k_db"),
+                  ("codes", "code4_pf"), ("codes", "code7_pf"), ("bw", "ratio_code6")]),
+]
+
 # Figures shown in each bench's table (every figure that a row judges is added to these).
 SHOWN = {
     "codes": [f"code{n}_pf" for n in range(8)] + ["worst_err_pct", "min_step_pf", "max_step_pf"],
@@ -75,9 +87,13 @@ the union of these points, so noise is shown at the cold points as well."""
 
 # Mode runs: bench, title, review finding, and the words that state how the outcome is judged.
 MODES = [
-    ("mode_code", "Code change 0 to 7 to 4 on a driven line", "R12",
-     "pass when each change recovers to 1 mV of its settled value within its 10 us window and the "
-     "window's last 1 us holds within 1 mV peak to peak (no oscillation)"),
+    ("mode_code", "Code change 0 to 7 to 4 on a driven line, 10 kOhm and 100 kOhm", "R12, P2",
+     "pass when, after each change, the line is back within 1 mV (1% of the 100 mV step) of the pixel's "
+     "level over the last 1 us of its 60 us window; the re-null time is the last moment it was outside "
+     "that band, counted from the change, and the line's offset before the first change is shown"),
+    ("mode_reset", "RST_N released to code 6 on a driven line, 10 kOhm and 100 kOhm", "P2",
+     "as the code change: back within 1 mV of the pixel's level over the last 1 us of the 60 us window "
+     "after the release, the re-null time counted from the release"),
     ("mode_noibias", "IBIAS = 0: power-up with no reference current", "R12",
      "pass when, with 10 kOhm and with 100 kOhm, the line's mean over the last 5 us of 60 us is within "
      "5 mV of the pixel's 0.75 V and within 1 mV peak to peak: no latch, the line stays the pixel's"),
@@ -89,16 +105,26 @@ MODES = [
      "documents, no limit: the least line (bisection to 0.05 pF) with at most 1 dB of peaking at "
      "10 kOhm and 100 kOhm and no phase lead over 5 degrees (a right-half-plane pole); fails only when "
      "the search leaves its 0.5 to 8 pF range"),
-    ("mode_steps", "Pixel steps of 100 (reference), 160 and 300 mV at code 6, both polarities", "R4",
+    ("mode_steps", "Pixel steps of 100 (reference) to 300 mV at code 6, both polarities", "R4, R28",
      "pass (per step) when every edge settles to 1% within 2 us at a ratio of at least 2 over the "
      "bare line (the function_settle row's limit); peak_ix1 is the largest change of the current out "
-     "of the IP's LINE port (X1's, with under 50 fF of follower gate and wire)"),
+     "of the IP's LINE port (X1's, with under 50 fF of follower gate and wire). A step is linear when "
+     "each edge also ends within 1% of the step of where the 100 mV step's gains put it; the largest "
+     "linear step and the 300 mV falling edges against the bare line are documented"),
+    ("mode_range", "The line's DC range: X1's source and sink at the edge of saturation", "R28",
+     "documents, no limit: code 6, 10 kOhm, the pixel's DC level swept from 0.30 to 1.20 V; the pixel and "
+     "line levels where X1's PMOS source (MP3) and its NMOS sink (MN3C over MN3) reach VDS = VDS,sat; "
+     "fails only when an edge lies outside the sweep or an operating point fails"),
     ("mode_kick", "A 2 uA, 1 ns current kick into LINE at top code, 100 kOhm", "R3",
      "pass when the amplitude about the settled line around 2 us after the kick, and over the run's "
      "last 200 ns, is at most a tenth of that around 200 ns (or under 1 uV); slow_hot is the corner "
      "the review names, the others are shown too"),
 ]
+STEP_SIZES = (100, 160, 200, 250, 300)
 DOCUMENTS = {"mode_shortline", "mode_leastline"}  # a fail here documents a limit (still listed)
+# Mode runs judged to the pixel's level: their changes, as the deck's figures name them
+RENULL = {"mode_code": [("0_7", "0 to 7"), ("7_4", "7 to 4")], "mode_reset": [("0_6", "release to 6")]}
+RANGE = ["source_margin_mv", "sink_margin_mv", "top_pix_v", "top_line_v", "bottom_pix_v", "bottom_line_v"]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$",
                     re.IGNORECASE)
@@ -481,6 +507,10 @@ def corners(args):
     rows = load_rows(CONFIG)
     (ROOT / WORK).mkdir(parents=True, exist_ok=True)
     points = pvt_points(args.mos)
+    for crossing in CROSSINGS:
+        name = corner_name(crossing["mos"], crossing["res"], crossing["cap"], crossing["temp"], crossing["vdd"])
+        if name not in [p["name"] for p in points]:
+            points.append(dict(name=name, **{k: crossing[k] for k in ("mos", "res", "cap", "temp", "vdd")}))
     config = write_corner_config(points)
     label, netlist = netlists(args.schematic)
     before = fingerprint()
@@ -541,6 +571,8 @@ def corners(args):
         rec.add(f"## {title}", "")
         rec.add(*summary_lines(rows, bench, all_points, runs), "")
         rec.table(bench, all_points, runs, cols, cells)
+    for crossing in CROSSINGS:
+        rec.add(*crossing_lines(crossing, runs), "")
     rec.add("## thd and noise at the worst points", "", WORST, "")
     rec.add("Points chosen: " + "; ".join(f"{pvt_point(p)['label']} ({why[p['name']]})" for p in chosen)
             + ("; with --full every point runs." if args.full else "."), "")
@@ -602,6 +634,26 @@ def finish(runs, changed, rec):
     return status
 
 
+def crossing_lines(crossing, runs):
+    """A named crossing's figures beside its locked corner's twin among the PVT points."""
+    def where(p):
+        return corner_name(p["mos"], p["res"], p["cap"], p["temp"], p["vdd"])
+
+    twin = crossing["twin"]
+    lines = [f"## {crossing['title']} (design review {crossing['finding']})", "",
+             f"The crossing {crossing['mos']}, rppd {crossing['res']}, MIM {crossing['cap']}, {crossing['temp']} °C, "
+             f"{crossing['vdd']} V lies between the locked corners. Every `make corners` runs it, and it stays in "
+             f"signoff/pending under {crossing['key']} until its peaking holds. Beside it is the PVT point of "
+             f"{twin['label']} ({twin['mos']}, rppd {twin['res']}, MIM {twin['cap']}, {twin['temp']} °C, "
+             f"{twin['vdd']} V).", "",
+             "| point | " + " | ".join(f"{bench}.{name}" for bench, name in crossing["figures"]) + " |",
+             "|---|" + "---|" * len(crossing["figures"])]
+    for label, point in ((f"crossing {crossing['finding']}", crossing), (twin["label"], twin)):
+        values = [runs.figures.get((bench, where(point)), {}).get(name) for bench, name in crossing["figures"]]
+        lines.append(f"| {label} | " + " | ".join(fmt(v) for v in values) + " |")
+    return lines
+
+
 def summary_lines(rows, bench, points, runs):
     """Least and greatest of each judged figure over the points, with where."""
     out = []
@@ -657,6 +709,9 @@ def modes(args):
             figures = runs.figures.get((bench, corner))
             if figures is None:
                 states.append((corner, "did not run"))
+            elif bench == "mode_range":
+                absent = [n for n in RANGE if n not in figures]
+                states.append((corner, "fail: missing " + ", ".join(absent) if absent else "documented"))
             elif bench == "mode_leastline":
                 absent = [f"least_code{n}_pf" for n in range(8) if f"least_code{n}_pf" not in figures]
                 bad = [n for n, v in figures.items() if n.startswith("least_code") and v in (0, 99)]
@@ -687,7 +742,7 @@ def modes(args):
                     + " | ratio | overshoot % | peak_ix1 µA | pass |", "|---|---|" + "---|" * 8)
             for corner in LOCKED:
                 f = runs.figures.get((bench, corner))
-                for mv in (100, 160, 300):
+                for mv in STEP_SIZES:
                     if f is None:
                         rec.add(f"| {corner} | {mv} | did not run |" + " |" * 7)
                         continue
@@ -695,6 +750,52 @@ def modes(args):
                         f"{fmt(f.get(f't_{mv}_{e}_ns'))} ({fmt(f.get(f't_bare_{mv}_{e}_ns'))})" for e, _ in edges)
                         + f" | {fmt(f.get(f'ratio_{mv}'))} | {fmt(f.get(f'overshoot_{mv}_pct'))} | "
                         f"{fmt(f.get(f'peak_ix1_{mv}_ua'))} | {fmt(f.get(f'pass_{mv}'))} |")
+            rec.add("")
+            rec.add("The line's linear range on the same runs: the 100 mV step's gains, whether each step "
+                    "is linear (1) or not (0), the largest step up to which every step is linear, and the "
+                    "300 mV falling edges, bare line's settling time over the cancelled line's (under 1: "
+                    "the cancelled line is slower).", "",
+                    "| corner | gain up | gain down | " + " | ".join(f"{mv} mV" for mv in STEP_SIZES)
+                    + " | largest linear step mV | 300 mV down ratio | slower than bare |",
+                    "|---|---|---|" + "---|" * (len(STEP_SIZES) + 3))
+            for corner in LOCKED:
+                f = runs.figures.get((bench, corner))
+                if f is None:
+                    rec.add(f"| {corner} | did not run |" + " |" * (len(STEP_SIZES) + 4))
+                    continue
+                rec.add(f"| {corner} | {fmt(f.get('gain_up'))} | {fmt(f.get('gain_down'))} | "
+                        + " | ".join(fmt(f.get(f"linear_{mv}")) for mv in STEP_SIZES)
+                        + f" | {fmt(f.get('largest_step_mv'))} | {fmt(f.get('down_ratio_300'))} | "
+                        f"{fmt(f.get('down_slower_300'))} |")
+            rec.add("")
+        elif bench in RENULL:
+            events = RENULL[bench]
+            rec.add("| corner | Rs | line less pixel before, mV | "
+                    + " | ".join(f"{words}: {what}" for _, words in events
+                                 for what in ("largest excursion mV", "at the window's end mV", "re-null µs"))
+                    + " |", "|---|---|---|" + "---|" * (3 * len(events)))
+            for corner in LOCKED:
+                f = runs.figures.get((bench, corner))
+                for rs in ("10k", "100k"):
+                    if f is None:
+                        rec.add(f"| {corner} | {rs} | did not run |" + " |" * (3 * len(events)))
+                        continue
+                    cells = [fmt(f.get(f"start_{rs}_mv"))]
+                    for event, _ in events:
+                        renull = f.get(f"renull_{event}_{rs}_us")
+                        cells += [fmt(f.get(f"glitch_{event}_{rs}_mv")), fmt(f.get(f"end_{event}_{rs}_mv")),
+                                  fmt(renull) if renull is not None else "not back"]
+                    rec.add(f"| {corner} | {rs} | " + " | ".join(cells) + " |")
+            rec.add("")
+        elif bench == "mode_range":
+            rec.add("| corner | MP3 margin at 0.75 V, mV | MN3C, MN3 margin at 0.75 V, mV | MP3 at VDS,sat: "
+                    "pixel V | line V | MN3C or MN3 at VDS,sat: pixel V | line V |", "|---|---|---|---|---|---|---|")
+            for corner in LOCKED:
+                f = runs.figures.get((bench, corner))
+                if f is None:
+                    rec.add(f"| {corner} | did not run |" + " |" * 5)
+                    continue
+                rec.add(f"| {corner} | " + " | ".join(fmt(f.get(n)) for n in RANGE) + " |")
             rec.add("")
         else:
             rec.table(bench, pts, runs, ["corner"], lambda p: [p["corner"]], required=("outcome_pass",))
@@ -704,7 +805,8 @@ def modes(args):
                 failed.append(f"{bench} at {corner}: {state} ({title})")
         bad = [c for c, s in states if s not in ("pass", "documented")]
         if not bad:
-            verdict = "documented at every corner" if bench == "mode_leastline" else "pass at every corner"
+            verdict = ("documented at every corner" if bench in ("mode_leastline", "mode_range")
+                       else "pass at every corner")
         elif bench in DOCUMENTS and all(s == "documented limit (fail)" for c, s in states if c in bad):
             verdict = "documented limit: fails at " + ", ".join(bad)
         else:

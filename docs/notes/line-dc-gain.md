@@ -12,7 +12,20 @@ output resistance and nothing else: the model bench fits rx1 = 227 kOhm at tt an
 slow_hot, the equivalent loads that the levels run measures. X1's NMOS side is cascoded (MN3C), its
 PMOS source MP3 (W = 17 um, L = 2 um, 40 uA) is not: rx1 is MP3's ro.
 
-**State.** The specification sets no row on the line's DC gain ("the DC shift at the line is
-untrimmed and reported"); the datasheet reports it, and design review R21 carries it. A cascode on
-MP3 would raise rx1 several times, at the cost of X1's headroom under the line's 0.60-0.90 V window
-at 1.08 V: left for the next cut.
+**State.** The project row line_dc_gain_10k asks at least 0.99 at 10 kOhm at every corner, which
+needs X1's output resistance above 990 kOhm. The dcgain bench takes the gain between two operating
+points, with the pixel at 0.70 and 0.80 V and code 4 (`signoff sim signoff/albanc.toml dcgain`,
+extracted core, 2026-12-24). Its figures are listed in the following table.
+
+| corner | gain at 10 kOhm | gain at 100 kOhm | rx1 (from 10 kOhm), kOhm |
+|---|---|---|---|
+| tt | 0.9595 | 0.704 | 237 |
+| slow_cold | 0.9445 | 0.609 | 170 |
+| slow_hot | 0.9442 | 0.606 | 169 |
+| fast_hot | 0.9663 | 0.742 | 287 |
+| fast_cold | 0.9652 | 0.734 | 277 |
+
+The row is missed at every corner and is listed in signoff/pending. A cascode on MP3 does not fit
+at 1.08 V. The third cut's plan drives MP1C's gate from a copy of the line instead, so that MP1 and
+MP3 see the same VDS and their output conductances cancel at X1. That change belongs to the core
+and is not in this tree.

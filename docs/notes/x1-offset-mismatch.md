@@ -1,0 +1,24 @@
+# X1's DC current over mismatch at tt (design review R24)
+
+**What failed.** The project row dc_current_x1_mismatch asks X1's DC current into the line at
+100 kOhm, with the pixel at 0.75 V, within ±1.5 µA in each of the 30 mismatch samples at tt. The
+dcgain bench (`signoff sim signoff/albanc.toml dcgain --corner tt --samples 30`, extracted core,
+2026-12-24) gives a mean of 0.06 µA and a sigma of 1.52 µA. The samples range from -2.55 to
++2.68 µA (sample 18), and 13 of the 30 lie outside ±1.5 µA (22 outside ±0.5 µA). The nominal run
+reads -0.002 µA. The record of `make corners` (startup bench, slow_cold and slow_hot, extracted core,
+2026-12-24) gave a sigma of 1.36 µA, so the spread is no narrower at tt.
+
+**What it does to the line.** In sample 18 the line sits 268 mV above the pixel at 100 kOhm (1.018 V)
+and 45 mV above it at 10 kOhm. At 1.018 V, X1's PMOS source is at the edge of saturation (1.02 V at tt, mode_range), so
+the line's DC gain at 100 kOhm falls to 0.30 in that sample against 0.70 nominal. At 10 kOhm the gain
+over the samples stays between 0.957 and 0.961.
+
+**Cause.** X1's DC current is the copy error between the current sensed at Y1 and the current
+delivered at X1: MP1 against MP3, the shunt MN2 against its copy MN3, and the level shift's two
+five-unit stacks (MPS, MNK). The level servo's own offset also counts, through R2. Each X path
+carries 40 µA, so 1.5 µA is a copy error of about 4%. The shunts are short devices (L = 0.25 µm) in
+moderate inversion and are the likely lead, but this run does not separate the shares.
+
+**State.** The row is missed and listed in signoff/pending. The fix in the third cut's plan is to
+make the shunts MN2 and MN3 several times larger and re-set the level shift. That change belongs to
+the core and is not in this tree. The same bench is the row's test once it lands.
