@@ -4,7 +4,7 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/albanc.toml
-BENCHES := cancel codes bw peak thd noise startup settle loops sat
+BENCHES := cancel codes bw peak thd noise startup settle loops sat dcgain
 BLOCKS  := blk_bias blk_follower blk_bank blk_vcii blk_vr
 # Every configuration in signoff/ (the locked *.limits.toml are included by them), the canceller's last.
 CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(sort $(wildcard signoff/*.toml))) $(CONFIG)

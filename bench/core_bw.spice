@@ -25,8 +25,8 @@ VC0 code0 0 {vdd*(code-2*floor(code/2))}
 VC1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VC2 code2 0 {vdd*floor(code/4)}
 VRST rst_n 0 {vdd}
-XBIAS ibias nb nbc pb pbc vby vbx vby1 vbx1 pbw vddip 0 albanc_bias
-XCORE line vr y1 z2 s0 s1 s2 s0_b s1_b s2_b pb pbw pbc nb vby vbx vby1 vbx1 vddip 0 albanc_core
+XBIAS ibias nb nbc pb pbc vby vbx vbx1 pbw vddip 0 albanc_bias
+XCORE line vr y1 z2 s0 s1 s2 s0_b s1_b s2_b pb pbw pbc nb vby vbx vbx1 vddip 0 albanc_core
 XVR vr y1 z2 pb nb vddip 0 albanc_vr
 XFOL line out nb vddip 0 albanc_follower
 XCTRL code0 code1 code2 rst_n s0 s1 s2 s0_b s1_b s2_b vddip 0 albanc_ctrl
@@ -43,7 +43,7 @@ IREFB vref ibiasb 10u
 VPIXB pixb 0 dc 0.75 ac 1
 RSB pixb lineb {rs}
 CLINEB lineb 0 4p
-XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb vby1b vbx1b pbwb vddb 0 albanc_bias
+XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb vbx1b pbwb vddb 0 albanc_bias
 XFOLB lineb outb nbb vddb 0 albanc_follower
 XSWB outb outsb vref 0 sg13_lv_nmos w=2u l=0.13u
 XCSB outsb 0 cap_cmim w=25.8u l=25.8u

@@ -37,7 +37,7 @@ VDDB vddb 0 {vdd}
 IREFB vref ibiasb 10u
 RSB pixb lineb {rs} noisy={rsnoise}
 CLINEB lineb 0 {cline}
-XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb vby1b vbx1b pbwb vddb 0 albanc_bias
+XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb vbx1b pbwb vddb 0 albanc_bias
 XFOLB lineb outb nbb vddb 0 albanc_follower
 XSWB outb outsb vref 0 sg13_lv_nmos w=2u l=0.13u
 XCSB outsb 0 cap_cmim w=25.8u l=25.8u

@@ -57,7 +57,6 @@
 * exclude xbias.xcpb   MOS capacitor: PB's noise filter (on VDD)
 * exclude xbias.xcvby  MOS capacitor: VBY's noise filter
 * exclude xbias.xcvbx  MOS capacitor: VBX's noise filter
-* exclude xbias.xcvby1 MOS capacitor: VBY1's noise filter
 * exclude xbias.xcvbx1 MOS capacitor: VBX1's noise filter
 * exclude xbias.xcpbw  MOS capacitor: PBW's decoupling (on VDD)
 * exclude xcore.xv1.xmps2  series stack: with xmps1 one PMOS of five units in series (the level shift's 2 uA), inner device in triode by design
@@ -143,7 +142,7 @@ save @n.xdut.xbias.xmp6a.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp6a.nsg13_lv_pmos[vd
 save @n.xdut.xbias.xmp5.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp5.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmny.nsg13_lv_nmos[vds] @n.xdut.xbias.xmny.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmp5a.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp5a.nsg13_lv_pmos[vdss]
-save @n.xdut.xbias.xmny1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmny1.nsg13_lv_nmos[vdss]
+save @n.xdut.xbias.xmnx1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnx1.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmn7.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn7.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmnc7.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc7.nsg13_lv_nmos[vdss]
 save @n.xdut.xbias.xmp7.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp7.nsg13_lv_pmos[vdss]

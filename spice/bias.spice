@@ -32,7 +32,7 @@
 *   + 55..105 mV (PMOS) at every corner, rising with temperature as the unit's
 *   VDS,sat does (the levels come from triode devices, MNB3 and MPB4).
 * VBY reference unit: sg13_lv_nmos w=8u l=0.5u at 10 uA (VCII #2's MN1 is m of
-*   them, body on VSS; VCII #1's 4 um / 2 um has VBY1 of its own); VBY puts its source at V(ny) = 10 uA through an rppd of
+*   them, body on VSS; VCII #1's X cascode has VBX1 of its own); VBY puts its source at V(ny) = 10 uA through an rppd of
 *   26 kOhm, 0.26 V at tt (second cut): the Y level that leaves both MN1 and the
 *   short shunts MN2, MN3 saturated (design note on the VCII shunts).
 * Noise filters: NB, PB and VBY leave the block through 200 kOhm rhigh and a
@@ -88,7 +88,7 @@
 * MOS junction areas: as/ad/ps/pd are left out so that the kit's subcircuit
 *   computes them itself from w and ng. No ideal element: kit devices only.
 * ---------------------------------------------------------------------------
-.subckt albanc_bias IBIAS NB NBC PB PBC VBY VBX VBY1 VBX1 PBW VDD VSS
+.subckt albanc_bias IBIAS NB NBC PB PBC VBY VBX VBX1 PBW VDD VSS
 
 * -- input: IBIAS into a cascoded unit whose gate NBI comes from the pin through a follower
 XMNC0 IBIAS NBC n0 VSS sg13_lv_nmos w=4.5u l=1u ng=1 m=1        ; NMOS cascode unit on NBC: MN0 at the same VDS as every cascoded unit; VDS 0.25 V at fast_hot (VDS,sat 0.18)
@@ -145,15 +145,13 @@ XCVBY VSS VBY VSS VSS sg13_lv_nmos w=20u l=10u                ; noise filter: ab
 XRVBX VBYI VBX VSS rhigh w=0.5u l=73.5u                        ; VBX: VBY's level on its own filtered line, for the X cascodes (the line swings on them)
 XCVBX VSS VBX VSS VSS sg13_lv_nmos w=20u l=10u                ; noise filter of VBX: about 2 pF, corner 0.4 MHz
 
-* -- VBY1, VBX1: the same Y level for VCII #1's long common gate and X cascode (4 um / 2 um), which
-*    need their own reference unit: on VBY, VCII #1's Y1 would sit 50 mV under V(ny)
-XMP5A VBY1I PBI VDD VDD sg13_lv_pmos w=8.5u l=2u ng=1 m=1     ; PMOS unit, 10 uA
-XMNY1 VBY1I VBY1I ny1 VSS sg13_lv_nmos w=4u l=2u ng=1 m=1     ; VBY1 reference unit (VCII #1's MN1 unit), diode
-XRNY1 ny1 VSS VSS rppd w=0.5u l=50u                           ; Y level of VCII #1, 0.26 V, as XRNY
-XRVBY1 VBY1I VBY1 VSS rhigh w=0.5u l=73.5u                    ; noise filter: 200 kOhm
-XCVBY1 VSS VBY1 VSS VSS sg13_lv_nmos w=20u l=10u              ; noise filter: about 2 pF of gate to VSS
-XRVBX1 VBY1I VBX1 VSS rhigh w=0.5u l=73.5u                    ; VBX1: VBY1's level on its own filtered line
-XCVBX1 VSS VBX1 VSS VSS sg13_lv_nmos w=20u l=10u              ; noise filter of VBX1
+* -- VBX1: the Y level for VCII #1's long X cascode (4 um / 2 um), through a reference unit of its
+*    own size: on VBX it would hold MN3's drain 50 mV under Y1
+XMP5A VBX1I PBI VDD VDD sg13_lv_pmos w=8.5u l=2u ng=1 m=1     ; PMOS unit, 10 uA
+XMNX1 VBX1I VBX1I nx1 VSS sg13_lv_nmos w=4u l=2u ng=1 m=1     ; VBX1 reference unit (the unit of VCII #1's MN3C, which is drawn 25% wider), diode
+XRNX1 nx1 VSS VSS rppd w=0.5u l=50u                           ; the Y level again, 0.26 V, as XRNY
+XRVBX1 VBX1I VBX1 VSS rhigh w=0.5u l=73.5u                    ; noise filter: 200 kOhm
+XCVBX1 VSS VBX1 VSS VSS sg13_lv_nmos w=20u l=10u              ; noise filter of VBX1: about 2 pF of gate to VSS
 
 * -- PBW: the gate line of VCII #1's wide PMOS units (MP1, MP3 on PBX): a PMOS unit of twice the
 *    width, diode, fed with 10 uA from a cascoded NMOS unit. No series filter: MP3's drain is the line,

@@ -32,7 +32,7 @@ Vref vref 0 PWL(0 0 1u {vdd})
 Iibias vref ibias PWL(0 0 1u 10u)
 XCLMP vref vref ibias vref sg13_lv_pmos w=0.5u l=0.5u
 
-XB ibias nb nbc pb pbc vby vbx vby1 vbx1 pbw vdd 0 albanc_bias
+XB ibias nb nbc pb pbc vby vbx vbx1 pbw vdd 0 albanc_bias
 
 * XB2: VDD up first, IBIAS arrives late (5 to 6 us); unloaded
 Vdd2  vdd2 0 PWL(0 0 1u {vdd})

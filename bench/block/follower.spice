@@ -15,7 +15,7 @@ Albanc follower bench (blk_follower): level, sink headroom, gate load and gain o
 Vdd  vdd  0 {vdd}
 Vddf vddf 0 {vdd}
 Iibias vdd ibias 10u
-XB ibias nb nbc pb pbc vby vbx vby1 vbx1 pbw vdd 0 albanc_bias
+XB ibias nb nbc pb pbc vby vbx vbx1 pbw vdd 0 albanc_bias
 
 * pixel model and line
 Vpix pix 0 dc 0.75 ac 1

@@ -16,16 +16,16 @@ Albanc VCII block bench (blk_vcii): one albanc_vcii under the core's loads, at t
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 IREF vref ibias 10u
-XBIAS ibias nb nbc pb pbc vby vbx vby1 vbx1 pbw vdd 0 albanc_bias
+XBIAS ibias nb nbc pb pbc vby vbx vbx1 pbw vdd 0 albanc_bias
 IREFB vref ibiasb 10u
-XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb vby1b vbx1b pbwb vdd 0 albanc_bias
+XBIASB ibiasb nbb nbcb pbb pbcb vbyb vbxb vbx1b pbwb vdd 0 albanc_bias
 
 * -- XA: Y's input impedance and beta under C1, R1 and R2 --
 VZ1 z1s 0 dc 0.26
 RZ1 z1s z1 100
 XC1A y_a z1 cap_cmim w=51.6u l=51.6u
 IYA 0 y_a dc 0 ac 1
-XA y_a x_a z_a pb pb pbc nb vby vbx vdd 0 albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u wcs=20u
+XA y_a x_a z_a pb pb pbc nb vby vbx vdd 0 albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u wcs=20u wpc=8u
 XR1A x_a xr 0 albanc_r2
 XR1B xr xr2 0 albanc_r2
 XR1C xr2 vr 0 rppd w=1u l=1.055u
@@ -35,7 +35,7 @@ VYL yl 0 dc 0.26
 
 * -- XB: alpha, Cx, Rx, Rz with X driven as the line --
 VXB x_b 0 dc {vx} ac 1
-XB y_b x_b z_b pbb pbwb z_b nbb vby1b vbx1b vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u wsh=4u lsh=1u wcg=4u lcg=2u lrs=114u wpc=20u
+XB y_b x_b z_b pbb pbwb z_b nbb vbyb vbx1b vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u lrs=76u wpc=12u
 XC1B yc z_b cap_cmim w=51.6u l=51.6u
 VYC yc 0 dc 0.26
 XR2B y_b yl2 0 albanc_r2

@@ -19,3 +19,23 @@ Kept: attempt 2. The delay's largest part is C1's current to V(X2) (d_x2 1.54 ns
 corners (fast_cold +14%, fast_hot -17% against tt) is the MIM's +-10% and the Z followers' alpha
 (body effect, falling at hot corners). Lowering the centre trades fast_cold's peaking against the
 code-6 bandwidth ratio at fast_hot (2.68 now, limit 2.5).
+
+## Third cut
+
+Attempts on the third cut's core (X1's cascodes on Z1, VCII #1's long shunts and X cascode, 0.1 pF
+lead across R2, R2 18.4 units), 2026-12-24. Schematic rows: the whole IP as schematics in plain
+ngspice, bench peak and cancel; "crossing" is the worst crossing of design review R25 (ss, 1.32 V,
+-20 C, rppd bcs, MIM wcs). Extracted rows: `signoff sim signoff/albanc.toml peak cancel`.
+
+| # | change | netlist | Cn code 4, tt / fast_cold | top 10k / mid 2k, fast_cold | top 10k / mid 2k, crossing |
+|---|---|---|---|---|---|
+| 5 | third cut as drawn | extracted | 2.371 / 2.700 pF | 0.99 / 1.86 dB | not run |
+| 6 | 5 on the schematic | schematic | 2.390 / 2.719 pF | 0.44 / 1.49 dB | 0.90 / 1.93 dB |
+| 7 | 6 with VCII #2's MP1 and MP3 at 4.25 um / 1 um (half X2's drain area) | schematic | 2.349 / 2.678 pF | 0.14 / 1.23 dB | 0.45 / 1.67 dB |
+| 8 | 6 with Z1's buffer at 240 uA (24 units) and VCII #2's sensor at 100 uA | schematic | 2.327 / 2.654 pF | 0.25 / 1.21 dB | 0.60 / 1.60 dB |
+| 9 | 7 and 8 with R2 re-centred (17.6 units) | schematic | 2.375 / 2.716 pF | 0.30 / 1.35 dB | 0.76 / 1.82 dB |
+
+At equal Cn the structural levers on C1's path to X2 (attempts 7 to 9) take 0.1-0.15 dB off the
+mid-code peak at fast_cold, against the 0.86 dB that the row needs on the extracted core, and cost
+100 uA of supply (8) and VCII #2's X-path flicker and Rx2 (7, as attempt 4 of the second cut). They
+were not kept. The mid-code row at 2 kOhm stays out of reach with this delay.
