@@ -20,7 +20,7 @@ XV1 Y1 LINE Z1 PB PBW Z1 NB VBY VBX1 VDD VSS albanc_vcii ny=4 nz=16 wz5=5u wz6=0
 XV2 Y2 X2 Z2 PB PB PBC NB VBY VBX VDD VSS albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u wcs=20u wpc=8u  $ VCII+ #2: 80 uA sensor and X on PB take C1's current (twice the first cut's) at a low Ry2; X2's own offset is nulled by the VR servo; Z2's buffer 40 uA drives R2 (a few uA); Z2 held at Y1's level by the VR servo
 XRY2 Y2 Y2C VSS rppd w=12u l=0.5u  $ about 20 Ohm in series with C1 at Y2: damps Y2's sensor loop (54-58 degrees with it on the extracted core, loops bench); the first cut's 100 Ohm times the 4 pF C1 was 0.4 ns of delay
 XC1 Y2C Z1 cap_cmim w=51.6u l=51.6u  $ C1 = 4.0 pF (1.5 fF/um2, 2663 um2): K halved against the first cut for VCII #2's noise share (architecture, second cut, noise); bottom plate (MINUS) on Z1, the driven node
-XCL Y1 Z2 cap_cmim w=10u l=10u  $ lead across R2, 0.15 pF (zero at about 170 MHz): takes back the phase of VCII #2's Y sensor and X1's side at top code (peaking at 10 kOhm, fast_cold); more lead costs VCII #2's Y sensor its margin
+XCL Y1 Z2 cap_cmim w=10u l=10u  $ lead across R2, 0.15 pF (zero at about 170 MHz): takes back the phase of C1's path at top code (peaking at 10 kOhm, fast_cold); 0.2 pF put both Y sensors under 45 degrees at fast_cold (38.3, loops bench)
 XR2 Z2 Y1 VSS albanc_r2  $ R2: 18.6 rppd units of R1's unit, 6.3 kOhm, so K holds over corners and Ry1 + Rz2 stays a few % of R2
 XB X2 VR S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_r1bank  $ R1 = 15 + n units between X2 and VR, code n
 XCW_LINE LINE VSS cparasitic c=20f  $ wire: X1 to the core's edge, about 100 um of Metal2
@@ -58,5 +58,5 @@ XU15 n14 n15 BN rppd w=1u l=1.055u  $ unit 15 of 18
 XU16 n15 n16 BN rppd w=1u l=1.055u  $ unit 16 of 18
 XU17 n16 n17 BN rppd w=1u l=1.055u  $ unit 17 of 18
 XU18 n17 n18 BN rppd w=1u l=1.055u  $ unit 18 of 18
-XU19 n18 B BN rppd w=1.5u l=0.5u  $ trim, about 0.4 of a unit: centres code 4 near 2.40 pF at tt with the third cut's VCII #1
+XU19 n18 B BN rppd w=5u l=0.5u  $ trim, about 0.1 of a unit: centres code 4 near 2.43 pF at tt (the model bench reads it 1.5% low, and its row holds it to 2.38 pF)
 .ends albanc_r2
