@@ -1,7 +1,8 @@
 # Albanc: the design review's findings, their tests and their state
 
 One row for each finding of *Albanc design review of the plan* (R1 to R12) and of its review of the
-first cut (R13 to R20), and R21, found in the datasheet's runs. "Test" names the bench or
+first cut (R13 to R20), of its review of the second cut (R21 to R28) and of the third cut's plan (P1 to
+P5). "Test" names the bench or
 run that shows the finding; "State" says what that run showed. Figures are from
 `signoff run signoff/albanc.toml` on 2026-12-24 and from `signoff sim` of the block benches at tt, on
 the schematic (kit models, estimated wire loads), unless a row says otherwise. The second review's
@@ -22,7 +23,7 @@ cases are in *Albanc: cases from the second review of the plan* (doc folder).
 | R11 | top code peaks at low source impedance | `make stabmap` record (runs/stabmap.md): the model over codes 0-7, sources 1 kOhm to 1 MOhm, 3.5, 4 and 5 pF lines at tt, fast_cold and slow_cold, fifteen points rerun on the transistors | recorded: 111 of 720 points over 1 dB; on the 4 pF line the least safe source over the three corners is 2 kOhm at codes 0-2, 5 kOhm at codes 3-4, 10 kOhm at codes 5-6 and 20 kOhm at code 7 (fast_cold binds); on a 3.5 pF line at fast_cold, top code needs 200 kOhm; the model is within 0.16 dB of the transistors' peaking at the checked points. The datasheet gives the safe region |
 | R12 | modes on a live line | mode runs (runs/modes.md): code 0 to 7 to 4 on a driven line, IBIAS = 0, 3.5 pF line at top code, 160 and 300 mV steps, a current kick; the logic bench's reset test (rtl/albanc_ctrl.sv, Icarus) | tested: code change, IBIAS = 0 and the kick pass at every corner; the 3.5 pF line at top code fails as the documented limit; the large steps fail at slow_cold and fast_hot. ctrl holds code 0 under reset with every output known for CODE at 0, 1, X or Z (logic bench: reset_unknown 0, failures 0); the datasheet states the least line per code from the stability map |
 
-Review of the first cut (R13 to R20), and R21, found in the datasheet's runs. Figures: `signoff run signoff/albanc.toml` on the second cut,
+Review of the first cut (R13 to R20). Figures: `signoff run signoff/albanc.toml` on the second cut,
 2026-12-24, with the drawn core extracted (bias, VR buffer, follower and logic as schematics).
 
 | # | finding | test or run that shows it | state |
@@ -35,4 +36,24 @@ Review of the first cut (R13 to R20), and R21, found in the datasheet's runs. Fi
 | R18 | the noise limit is under the class-A floor of this cut | `noise` with its shares; attempts under runs/ | attempts 4 and 5 recorded: 435 uV at slow_hot (extracted); the shunts still lead; pending with its floor analysis |
 | R19 | the canceller's delay is twice its budget | `peak`, `loops`, the delay bench at every corner | partly: shunts saturated, R2 18 units (Ry1 + Rz2 a few % of R2), 20 Ohm at Y2; delay 2.4 ns at tt (delay bench, schematic); peaking met at tt, slow_hot and fast_hot for the top code, missed at fast_cold (1.54 dB) and mid code at 2 kOhm (1.00-2.11 dB); attempts in runs/peaking-attempts.md |
 | R20 | the paper's first-order Cn is 13-22% off | the model bench (bench/model.py): both VCIIs characterised in the extracted core at each corner, GCM-2 from two model VCIIs and the kit's C1, R1 bank and R2 in the IP (VR's own output impedance, X1's own loading in cx1): cn_err_pct at every corner; project row model_code4 | met: worst over the eight codes 1.19% at tt, 0.87% slow_cold, 1.22% slow_hot, 1.86% fast_hot, 0.78% fast_cold (row model_agreement, at most 10%). Y1's level moves with the line through the shared bias lines: the model carries it (design note on the model's reverse reach); without it the model was 1.0-1.3% low |
-| R21 | the line's DC gain from the pixel at large sources (found by the datasheet's levels run) | `ds_levels` (pixel swept 0.70-0.80 V at code 4, extracted core); the model bench's rx1 | reported, no row in the specification: 0.96 at 10 kOhm and 0.70 at 100 kOhm at tt (0.61 slow_hot, 0.74 fast_hot): X1's output resistance (rx1 167-271 kOhm) is the line's only DC load of the canceller. The settle bench measures each line to its own final value and does not see it. A cascode on X's PMOS source is left for the next cut (design note on the line's DC gain) |
+
+Review of the second cut (R21 to R28) and of the third cut's plan (P1 to P5). Figures: `signoff sim
+signoff/albanc.toml` on the third cut, 2026-12-24, the drawn core extracted (bias, VR buffer,
+follower and logic as schematics); attempts on the schematic are in runs/.
+
+| # | finding | test or run that shows it | state |
+|---|---|---|---|
+| R21 | the line never reaches the pixel's level (DC gain 0.955 at 10 kOhm) | `dcgain` (two operating points, pixel 0.70 and 0.80 V, code 4), project row line_dc_gain_10k (at least 0.99, every corner) | met: 0.9913-0.9919 over the corners (X1's output resistance 1.14-1.23 MOhm); 0.919-0.923 at 100 kOhm, printed. VCII #1's cascodes MP1C follow Z1 with their body on their source, so MP1 sees X1's VDS change; VCII #1's long shunts and X cascode on its own VBX1 line cut MN3's share (design note on X1's output resistance; runs/x1-attempts.md) |
+| R22 | the level servo makes a 100 kOhm line slower than the bare line | `settle` 100 kOhm case, project row settle_100k (at least 2, every corner) | SERVO_R22 |
+| R23 | start-up waits on the VR's NB filter | `startup` | SERVO_R23 |
+| R24 | X1's offset current under mismatch | `dcgain` over 30 samples at tt, project row dc_current_x1_mismatch (within +-1.5 uA) | met: -1.44 to +1.35 uA, sigma 0.84 uA (1.52 uA before). VCII #1's shunts at 2.5 um / 1 um (5 times the area), its X cascode 5 um / 2 um. The VR servo's own offset reaches X1 through R2 and is about half of what is left (schematic runs, runs/x1-attempts.md) |
+| R25 | the worst peaking lies between the locked corners | `make corners` (its own section), listed in signoff/pending under corners:worst_crossing_peak | listed; on the schematic the crossing peaks 0.90 dB (top, 10 kOhm) and 1.93 dB (mid, 2 kOhm) with the third cut (runs/peaking-attempts.md, attempt 6) |
+| R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.20 dB at fast_cold (1.54 before), at most 0.08 dB elsewhere; least local margin 45.4 degrees (VCII #1's Y sensor, fast_cold); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.10 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
+| R27 | the noise row may lie under this architecture's floor | `noise` at slow_hot with its shares | 394 uV against 300 (435 before): VCII #1's shunts fell from 160-174 to 96-99 uV each, VCII #2's short shunts lead at 162 uV each (runs/noise-attempts.md, attempt 6) |
+| R28 | large steps | `make modes` (mode_steps, mode_range) | the mode benches print the line's linear range and the largest linear step; the record is rerun on the third cut with `make modes` |
+| P1 | power-up with RST_N high and a servo fast only under reset | `startup` with RST_N high and with RST_N low for its first part | SERVO_P1 |
+| P2 | code change or RST_N release with a slow servo | `mode_code` and `mode_reset`, judged to the pixel's level | the re-null time is printed at 10 kOhm and 100 kOhm (runs/modes.md) |
+| P3 | the 100 kOhm tail with the servo twenty times slower | `settle` at 100 kOhm; `loops` vr_level_ugf_khz | SERVO_P3 |
+| P4 | settling judged to the pixel's level with a DC gain of 0.99 | `settle` (each line to its own final value) and `dcgain` | as planned: settling is judged to each line's own final value and the DC gain is its own row |
+| P5 | MP1C's gate driven from the line | `dcgain` rx1_kohm at every corner | MP1C's gate on Z1 (tracking gain alpha, 0.84) with its body on B1; the NMOS side's own conductance was the larger remainder and was cut instead of adding a PMOS follower (runs/x1-attempts.md) |
+

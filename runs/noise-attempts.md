@@ -51,3 +51,14 @@ would take them under 50 uV each (estimate from the flicker's 1/WL), but G falls
 threshold and MN1 and the level shift's sink left saturation at fast_hot (sat, -48 and -60 mV,
 private run): the Y level and the shift would have to move with them. Three further attempts are
 recorded above (1-3) and two on the second cut (4, 5): the row stays pending with its best figure.
+
+## Attempt 6: the third cut's long shunts in VCII #1
+
+Run: `signoff sim signoff/albanc.toml noise --corner slow_hot`, 2026-12-24, on the third cut's drawn
+core extracted (VCII #1's shunts MN2 and MN3 at 2.5 um / 1 um, five times their area, with the level
+shift re-set; VCII #2's at 2 um / 0.25 um; lead 0.15 pF). Added noise 394 uV against 435 uV. Shares
+(uV): VCII #2's MN3 162, MN2 162; VCII #1's MP1 127, MP3 114, MN3 99, MN2 96; VCII #2's MP1 97, MP3
+97; the bias's MP2 54 and MP5 54. VCII #1's shunts fell from 171-174 to 96-99 uV. Taking VCII #2's
+shunts to the same area would take each to about 90 uV (from 1/WL), about 330 uV in all, and add
+gate capacitance on C1's path, whose delay already sets the mid-code peaking (runs/peaking-attempts.md,
+attempt 4 of the second cut and 7 to 9 of the third): not done in this cut. The row stays pending.

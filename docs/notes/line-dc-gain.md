@@ -25,7 +25,17 @@ extracted core, 2026-12-24). Its figures are listed in the following table.
 | fast_hot | 0.9663 | 0.742 | 287 |
 | fast_cold | 0.9652 | 0.734 | 277 |
 
-The row is missed at every corner and is listed in signoff/pending. A cascode on MP3 does not fit
-at 1.08 V. The third cut's plan drives MP1C's gate from a copy of the line instead, so that MP1 and
-MP3 see the same VDS and their output conductances cancel at X1. That change belongs to the core
-and is not in this tree.
+**Fix.** The third cut raises X1's output resistance above 1.1 MOhm at every corner (design note on
+X1's output resistance). The dcgain bench on the third cut's drawn core (`signoff sim
+signoff/albanc.toml dcgain`, extracted, 2026-12-24) gives the figures in the following table.
+
+| corner | gain at 10 kOhm | gain at 100 kOhm | rx1, kOhm | X1's DC current, uA |
+|---|---|---|---|---|
+| tt | 0.9915 | 0.922 | 1166 | -0.158 |
+| slow_cold | 0.9913 | 0.922 | 1145 | -0.172 |
+| slow_hot | 0.9919 | 0.923 | 1227 | 0.111 |
+| fast_hot | 0.9913 | 0.919 | 1137 | 0.005 |
+| fast_cold | 0.9915 | 0.922 | 1172 | -0.096 |
+
+The row is met at every corner, with 1.3 to 1.9 thousandths of margin. Over the 30 mismatch samples
+at tt the gain at 10 kOhm stays between 0.9908 and 0.9920.

@@ -19,6 +19,11 @@ five-unit stacks (MPS, MNK). The level servo's own offset also counts, through R
 carries 40 µA, so 1.5 µA is a copy error of about 4%. The shunts are short devices (L = 0.25 µm) in
 moderate inversion and are the likely lead, but this run does not separate the shares.
 
-**State.** The row is missed and listed in signoff/pending. The fix in the third cut's plan is to
-make the shunts MN2 and MN3 several times larger and re-set the level shift. That change belongs to
-the core and is not in this tree. The same bench is the row's test once it lands.
+**Fix.** VCII #1's shunts MN2 and MN3 are 2.5 um / 1 um (five times their area), with the level
+shift re-set so that MN1 and the shift's sink stay saturated, and its X cascode is 5 um / 2 um on a
+Y-level line of its own (design note on X1's output resistance). The dcgain bench on the third cut's
+drawn core (`signoff sim signoff/albanc.toml dcgain --corner tt --samples 30`, extracted,
+2026-12-24) gives -1.44 to +1.35 uA over the 30 samples, sigma 0.84 uA, with the nominal run at
+-0.16 uA: the row is met, with little margin. Schematic runs put about half of what is left on the
+VR servo's input offset, which reaches X1 through R2 at about 0.16 uA a millivolt (runs/x1-attempts.md):
+a larger servo pair and mirror are the next lever.
