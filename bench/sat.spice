@@ -75,8 +75,20 @@
 * exclude xcore.xv2.xmnk3  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
 * exclude xcore.xv2.xmnk4  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
 * exclude xcore.xv2.xmnk5  series stack: with xmnk1 one NMOS of five units in series (the level shift's sink), inner device in triode by design
-* exclude xvr.xmrf     triode by design: the 1 MOhm resistor of NB's filter (gate on VDD, no DC current)
+* exclude xvr.xmrf     triode by design: the resistor of NB's filter (gate on VDD, no DC current)
 * exclude xvr.xmcf     MOS capacitor: the NB filter's capacitor
+* exclude xvr.xmpc     start-up timer: charges CW to VDD, so it sits in triode in operation
+* exclude xvr.xmi1p    inverter of the start-up window: logic
+* exclude xvr.xmi1n    inverter of the start-up window: logic
+* exclude xvr.xmptb    booster: off G after start-up, its output free (copies of the servo's OTA)
+* exclude xvr.xmpab    booster: as xmptb
+* exclude xvr.xmpbb    booster: as xmptb
+* exclude xvr.xmnab    booster: as xmptb
+* exclude xvr.xmnbb    booster: as xmptb
+* exclude xvr.xmsg1    switch: the booster's T-switch, open in operation
+* exclude xvr.xmsg2    switch: as xmsg1
+* exclude xvr.xmpgt    switch: holds the T-switch's middle node at VR in operation
+* exclude xvr.xmsf     switch: shorts part of the Z2 filter during the start-up window, open in operation
 *
 * To add a device: one `save` line below with its [vds] and [vdss] (the path as in the netlist, lower
 * case, the PSP instance nsg13_lv_nmos or nsg13_lv_pmos), or an `* exclude` line above with the reason

@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""Post-processing of the settle bench (settle.txt in $SIGNOFF_DIR).
+# ==========================================================================
+# settle.py: settling ratios of the settle bench
+# ==========================================================================
+"""Reads settle.txt (10 kOhm) and settle_100k.txt (100 kOhm) in $SIGNOFF_DIR.
 
-Columns: time and value, four times: V(LINE), V(LINEB) (bare line), I(VPIX) and the current into the
-line's capacitor CLINE. The IP's current into LINE, X1's current (with the IP's own loading of the
-line), is the node's balance: I(CLINE) - I(RS), where RS's current from the pixel is -I(VPIX).
-For each edge (up at 1 us, down at 3 us) the 1% settling time is the last moment the line is more
-than 1% of the step (1 mV) from its final value (the mean of the 100 ns before the next edge).
-Prints t_bare_up_ns, t_up_ns, t_bare_down_ns, t_down_ns, ratio (the worse edge), overshoot_pct and
-peak_ix1_ua (the largest change of X1's current, the IP's current into the line, from its value before
-the edge).
-Exits non-zero when the file is missing or unreadable, or a line never settles in its window.
+Each edge's 1% settling time is the last moment its line is more than 1 mV (1% of the step) from its
+own final value, the mean of the 100 ns before the next edge. A ratio is bare over cancelled, the
+worse edge. X1's current is I(CLINE) - I(RS), with I(RS) = -I(VPIX).
+
+Figures:
+    t_bare_up_ns, t_up_ns, t_bare_down_ns, t_down_ns, ratio            10 kOhm
+    overshoot_pct, peak_ix1_ua                                         10 kOhm
+    t_bare_up_100k_ns, t_up_100k_ns, t_bare_down_100k_ns,
+    t_down_100k_ns, ratio_100k                                         100 kOhm
+
+Exits non-zero when a file is missing or unreadable or a line has not settled in its window.
 """
 import os
 import sys
@@ -17,38 +22,61 @@ from pathlib import Path
 
 import numpy as np
 
-path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "settle.txt"
-try:
-    data = np.loadtxt(path)
-    t, line, bare = data[:, 0], data[:, 1], data[:, 3]
-    ix1 = data[:, 7] + data[:, 5]  # I(CLINE) - I(RS), I(RS) = -I(VPIX): out of the IP into the line
-except (OSError, ValueError, IndexError) as error:
-    sys.exit(f"settle.py: can't read {path}: {error}")
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 STEP = 0.1
-EDGES = [(1e-6, 3e-6, +1, "up"), (3e-6, 5e-6, -1, "down")]
+BAND = 0.01 * STEP
+FINAL_S = 100e-9
+
+# (file, columns, edges as (start, stop, sign, name), figure suffix)
+RUNS = [
+    ("settle.txt", 8, [(1e-6, 3e-6, +1, "up"), (3e-6, 5e-6, -1, "down")], ""),
+    ("settle_100k.txt", 4, [(1e-6, 6e-6, +1, "up"), (6e-6, 11e-6, -1, "down")], "_100k"),
+]
 
 
-def settling(v, start, stop):
+def read(name, columns):
+    path = FOLDER / name
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        sys.exit(f"settle.py: can't read {path}: {error}")
+    if data.shape[1] != columns or len(data) < 100:
+        sys.exit(f"settle.py: {path} has {data.shape[1]} columns and {len(data)} rows, not {columns} columns of a run")
+    return data
+
+
+def settling(t, v, start, stop):
+    """Time from START until V stays within the band of its final value, and that final value."""
     window = (t >= start) & (t < stop)
-    final = v[(t >= stop - 100e-9) & (t < stop)].mean()
-    off = np.nonzero(window & (np.abs(v - final) > 0.01 * STEP))[0]
-    if len(off) and t[off[-1]] >= stop - 100e-9:
-        sys.exit(f"settle.py: the line has not settled within {(stop - start) * 1e9:.0f} ns of the edge at {start * 1e6:g} us")
+    final = v[(t >= stop - FINAL_S) & (t < stop)].mean()
+    off = np.nonzero(window & (np.abs(v - final) > BAND))[0]
+    if len(off) and t[off[-1]] >= stop - FINAL_S:
+        sys.exit(f"settle.py: a line has not settled within {(stop - start) * 1e9:.0f} ns of the edge at {start * 1e6:g} us")
     return (t[off[-1]] - start if len(off) else 0.0), final
 
 
-ratios, overshoot, peak = [], 0.0, 0.0
-for start, stop, sign, name in EDGES:
-    t_bare, _ = settling(bare, start, stop)
-    t_canc, final = settling(line, start, stop)
-    window = (t >= start) & (t < stop)
-    beyond = sign * (line[window] - final)
-    overshoot = max(overshoot, 100 * max(0.0, beyond.max()) / STEP)
-    before = ix1[(t >= start - 100e-9) & (t < start)].mean()
-    peak = max(peak, np.abs(ix1[window] - before).max())
-    print(f"t_bare_{name}_ns = {t_bare * 1e9:.3f}")
-    print(f"t_{name}_ns = {t_canc * 1e9:.3f}")
-    ratios.append(t_bare / t_canc if t_canc > 0 else float("inf"))
-print(f"ratio = {min(ratios):.4f}")
-print(f"overshoot_pct = {overshoot:.3f}")
-print(f"peak_ix1_ua = {peak * 1e6:.3f}")
+def main():
+    for name, columns, edges, suffix in RUNS:
+        data = read(name, columns)
+        t, line, bare = data[:, 0], data[:, 1], data[:, 3]
+        ix1 = data[:, 7] + data[:, 5] if columns == 8 else None
+        ratios, overshoot, peak = [], 0.0, 0.0
+        for start, stop, sign, edge in edges:
+            t_bare, _ = settling(t, bare, start, stop)
+            t_line, final = settling(t, line, start, stop)
+            window = (t >= start) & (t < stop)
+            overshoot = max(overshoot, 100 * max(0.0, (sign * (line[window] - final)).max()) / STEP)
+            if ix1 is not None:
+                before = ix1[(t >= start - FINAL_S) & (t < start)].mean()
+                peak = max(peak, np.abs(ix1[window] - before).max())
+            print(f"t_bare_{edge}{suffix}_ns = {t_bare * 1e9:.3f}")
+            print(f"t_{edge}{suffix}_ns = {t_line * 1e9:.3f}")
+            ratios.append(t_bare / t_line if t_line > 0 else float("inf"))
+        print(f"ratio{suffix} = {min(ratios):.4f}")
+        if ix1 is not None:
+            print(f"overshoot_pct = {overshoot:.3f}")
+            print(f"peak_ix1_ua = {peak * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

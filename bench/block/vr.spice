@@ -1,12 +1,14 @@
-blk_vr: the VR buffer (albanc_vr) under its real load in GCM-2
+* ==========================================================================
+* bench/block/vr.spice: the VR buffer under its load in GCM-2
+* ==========================================================================
 * Architecture, blocks table (albanc_vr) and the design review's finding R6: VR is R1's return
 * and sits in the signal path. The arrangement of the core: two albanc_vcii, VCII #1's X on a line
 * held at 0.75 V through 10 kOhm with 4 pF; R2 = 15 rppd units from Z2 to Y1; R1 = 15 rppd units
 * from X2 to VR; C1 = 4 pF cap_cmim from Z1 to Y2 (the VCIIs with the core's instance parameters); VR from albanc_vr
 * (its level servo on this bench's own Y1 and Z2); biases from albanc_bias fed
 * by an ideal 10 uA reference (bench side). The VR block has its own supply, read for its current.
-* rppd unit: w = 1 um, l = 1.055 um (the R1 bank's unit), body on VSS. R2 here is 15 units; the
-* second cut's core uses 17.
+* rppd unit: w = 1 um, l = 1.055 um (the R1 bank's unit), body on VSS. R2 here is 15 units, where
+* the core has 18.
 * Figures:
 *   vr             V(VR) at the operating point (V)
 *   dz2y1_mv       V(Z2) - V(Y1) (mV): the DC error that R2 turns into a current into Y1
