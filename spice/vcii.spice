@@ -41,7 +41,7 @@
 XMP1 B1 PBX VDD VDD sg13_lv_pmos w={wpx} l={lpx} m={ny}  $ PMOS units on PBX (10 uA each, L = 2 um): the sensor's bias; the same line and size as X's MP3, so X's bias equals the sensor's
 XMP1C B PBC B1 B1 sg13_lv_pmos w={wpc} l=0.5u ng=2 m={ny}  $ cascode units, body on their source B1 in a well of their own: B1 follows PBC one to one (no body effect), so where PBC is a copy of X (VCII #1: Z1) MP1 sees X's VDS change and its output conductance cancels MP3's at X; wpc sets B1 near X's level
 XMN1 B VBY Y VSS sg13_lv_nmos w={wcg} l={lcg} m={ny}  $ common gate at VBY, the VBY reference unit (10 uA a unit): Y = VBY - VGS = V(ny) of the bias; W = 8 um keeps VDS,sat near 0.14 V, so B - Y clears it at fast_hot, and its gm keeps Y1 still when MP1's tracked current moves (0.2 mS at 4 um / 2 um moved Y1 15 mV a volt of the line, a current through R2 above the level servo's bandwidth)
-XMN2 Y G VSS VSS sg13_lv_nmos w={wsh} l={lsh} m={ny}  $ shunt, gate G: VCII #1 takes 2.5 um / 1 um (5 times the area of 2 um / 0.25 um) for X1's offset over mismatch and MN3's output resistance; W/L 2.5 keeps G high enough for MNK1 at fast_hot; VCII #2 keeps the short shunt for C1's delay
+XMN2 Y G VSS VSS sg13_lv_nmos w={wsh} l={lsh} m={ny}  $ shunt, gate G: VCII #1 takes 2.5 um / 1 um (5 times the area of 2 um / 0.25 um) for X1's offset over mismatch and MN3's output resistance; W/L 2.5 keeps G high enough for MNK1 at fast_hot, and 4 um / 1.6 um put VCII #1's sensor at 40 degrees at fast_cold; VCII #2 keeps the short shunt for C1's delay
 XMPS1 B PB ps1 VDD sg13_lv_pmos w=8.5u l=2u  $ level-shift current into B, 2 uA: five PMOS units in series (a fifth of a unit's current, tracking the units that MNK's stack copies); it leaves through RS and MNK, so MN1 and MN2 keep MP1's current
 XMPS2 ps1 PB ps2 VDD sg13_lv_pmos w=8.5u l=2u  $ second of five
 XMPS3 ps2 PB ps3 VDD sg13_lv_pmos w=8.5u l=2u  $ third of five

@@ -18,10 +18,10 @@
 
 * ---- level servo: OTA from Z2 against Y1 onto G ----
 XMPT  ot  PB  VDD VDD sg13_lv_pmos w=0.15u l=4u         $ tail 0.09 uA: sets the level loop (25 kHz at tt) and G's slew
-XMPA  oa  Y1  ot  ot  sg13_lv_pmos w=1u    l=10u        $ W/L 0.1: 45 nA in moderate inversion lowers gm/ID, not the slew
-XMPB  g   z2f ot  ot  sg13_lv_pmos w=1u    l=10u        $ output side, on the filtered Z2
-XMNA  oa  oa  VSS VSS sg13_lv_nmos w=0.5u  l=8u         $ long L for gds and flicker; W/L 0.06 keeps VDS over VDS,sat at fast_hot
-XMNB  g   oa  VSS VSS sg13_lv_nmos w=0.5u  l=8u         $ mirror output at G (0.3 to 0.4 V)
+XMPA  oa  y1f ot  ot  sg13_lv_pmos w=2u    l=20u        $ W/L 0.1: 45 nA in moderate inversion lowers gm/ID, not the slew; 40 um2 because the pair's offset reaches X1 through R2 (0.16 uA a mV); on the filtered Y1, as its copies
+XMPB  g   z2f ot  ot  sg13_lv_pmos w=2u    l=20u        $ output side, on the filtered Z2
+XMNA  oa  oa  VSS VSS sg13_lv_nmos w=1u    l=16u        $ long L for gds and flicker; W/L 0.06 keeps VDS over VDS,sat at fast_hot; 16 um2 for the offset
+XMNB  g   oa  VSS VSS sg13_lv_nmos w=1u    l=16u        $ mirror output at G (0.3 to 0.4 V)
 XCG   g   VSS         cap_cmim     w=44u   l=44u        $ 2.9 pF: with CGU, 4 pF of MIM holds the loop within 10% over corners (design review R16)
 XCGU  VDD g           cap_cmim     w=27u   l=27u        $ 1.1 pF to VDD: the supply ramp puts G near its final 0.27 of VDD
 
@@ -32,7 +32,7 @@ XCGU  VDD g           cap_cmim     w=27u   l=27u        $ 1.1 pF to VDD: the sup
 XRFA  Z2  z2m VSS     rhigh        w=0.5u  l=92u        $ 0.25 MOhm
 XRFB  z2m z2f VSS     rhigh        w=0.5u  l=276u       $ 0.75 MOhm
 XMSF  z2m wb  z2f VSS sg13_lv_nmos w=0.15u l=0.13u      $ open: VGS -0.27 V, VDS near 0
-XCF   z2f VSS         cap_cmim     w=25.8u l=25.8u      $ 1 pF
+XCF   z2f VSS         cap_cmim     w=16.3u l=16.3u      $ 0.4 pF: with the pairs' gates about 1.3 pF, as before they grew
 
 * ---- start-up window ----
 XMPC  w   PB  VDD VDD sg13_lv_pmos w=0.15u l=18u        $ about 20 nA into CW once PB forms
@@ -44,11 +44,11 @@ XMI1N wb  w   VSS VSS sg13_lv_nmos w=0.15u l=4u
 * The booster always runs, and only its output is switched. Switching its tail off gave G a kick of
 * 4 mV from the charge on its sources.
 XMPTB otb PB  VDD VDD sg13_lv_pmos w=0.15u l=4u   m=3   $ 0.27 uA
-XRY   Y1  y1f VSS     rhigh        w=0.5u  l=92u        $ 0.25 MOhm keeps the copies' 0.2 pF of gate off Y1 (VCII #1's sensor lost 8 degrees)
-XMPAB oab y1f otb otb sg13_lv_pmos w=1u    l=10u  m=3
-XMPBB gb  z2f otb otb sg13_lv_pmos w=1u    l=10u  m=3
-XMNAB oab oab VSS VSS sg13_lv_nmos w=0.5u  l=8u   m=3
-XMNBB gb  oab VSS VSS sg13_lv_nmos w=0.5u  l=8u   m=3
+XRY   Y1  y1f VSS     rhigh        w=0.5u  l=92u        $ 0.25 MOhm keeps the pairs' 1.2 pF of gate off Y1 (0.2 pF on Y1 cost VCII #1's sensor 8 degrees)
+XMPAB oab y1f otb otb sg13_lv_pmos w=2u    l=20u  m=3
+XMPBB gb  z2f otb otb sg13_lv_pmos w=2u    l=20u  m=3
+XMNAB oab oab VSS VSS sg13_lv_nmos w=1u    l=16u  m=3
+XMNBB gb  oab VSS VSS sg13_lv_nmos w=1u    l=16u  m=3
 
 * ---- booster switch ----
 * A T-switch: open, its middle node sits at VR, so XMSG1 holds VGS -0.33 V and leaks femtoamperes

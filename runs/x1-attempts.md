@@ -40,3 +40,11 @@ and MN3's own conductance through its cascode adds about as much again.
 The servo's input offset reaches X1 through R2 (about 0.16 uA a millivolt) and is about 0.5 uA of
 the 0.88. Shunts of 6 um / 1.5 um in VCII #1 cost peaking (tt, mid code at 2 kOhm 1.06 against
 0.86 dB; fast_cold, top code at 10 kOhm 1.16 against 0.84 dB, schematic).
+| 12 | kept core with the VR servo's start-up booster merged | 0.88 uA | -1.89, +1.81 uA |
+| 13 | 12 with the servo's pair and mirror (and the booster's copies) at 4 times their area, on the filtered Y1 | 0.75 uA | -1.71, +1.50 uA |
+| 14 | 13 with VCII #1's shunts at 4 um / 1.6 um | 0.54 uA | -1.13, +1.09 uA |
+
+On the extracted core (`signoff sim signoff/albanc.toml dcgain --corner tt --samples 30`) the kept
+core gave -1.44 to +1.35 uA, -1.60 to +1.35 uA with the booster (12), and -1.42 to +1.31 uA with 13,
+which is kept. Attempt 14 put VCII #1's sensor loop at 40.1 degrees at fast_cold, MN1 7 mV out of
+saturation at fast_hot, and the top code at 10 kOhm 1.67 dB at fast_cold (extracted): not kept.

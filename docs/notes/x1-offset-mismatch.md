@@ -23,7 +23,8 @@ moderate inversion and are the likely lead, but this run does not separate the s
 shift re-set so that MN1 and the shift's sink stay saturated, and its X cascode is 5 um / 2 um on a
 Y-level line of its own (design note on X1's output resistance). The dcgain bench on the third cut's
 drawn core (`signoff sim signoff/albanc.toml dcgain --corner tt --samples 30`, extracted,
-2026-12-24) gives -1.44 to +1.35 uA over the 30 samples, sigma 0.84 uA, with the nominal run at
--0.16 uA: the row is met, with little margin. Schematic runs put about half of what is left on the
-VR servo's input offset, which reaches X1 through R2 at about 0.16 uA a millivolt (runs/x1-attempts.md):
-a larger servo pair and mirror are the next lever.
+2026-12-24) gives -1.42 to +1.31 uA over the 30 samples, with the VR servo's pair and mirror at four
+times their area, since the servo's input offset reaches X1 through R2 at about 0.16 uA a millivolt.
+The row is met, with little margin. Larger shunts (4 um / 1.6 um) narrowed the spread further on the
+schematic (sigma 0.54 uA) but put VCII #1's sensor loop at 40 degrees at fast_cold and MN1 out of
+saturation at fast_hot (runs/x1-attempts.md).
