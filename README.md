@@ -7,10 +7,13 @@ multiplier GCM-2 of *Active grounded capacitance multipliers from two VCIIs* (se
 blocks, one cap_cmim C1 and rppd resistors R1 (switched over eight codes) and R2; the line loses
 Cn = K·C1·α1α2β1β2 with K = R1/R2, 2.2 + 0.15·n pF at code n.
 
-This is the second cut: every block is transistors on the kit. The core (both VCIIs, C1, R2 and the
-R1 bank) is drawn by `layout/core.py`; every row of `signoff/albanc.toml` simulates its extracted
-netlist, and `signoff/core.toml` judges the drawing alone (DRC, LVS, its row). The other blocks are
-simulated as schematics with junction areas and estimated wire loads.
+This is the third cut: every block is transistors on the kit. The core (both VCIIs, C1, R2 with
+its 0.15 pF lead, and the R1 bank) is drawn by `layout/core.py`; every row of `signoff/albanc.toml`
+simulates its extracted netlist, and `signoff/core.toml` judges the drawing alone (DRC, LVS, its row).
+The other blocks are simulated as schematics with junction areas and estimated wire loads. Against
+the second cut, X1's output resistance is above 1.1 MOhm at every corner (VCII #1's cascodes follow
+Z1, so the sensor's source sees X1's VDS change), VCII #1's shunts and X cascode are long devices
+for X1's offset, and the VR buffer starts through a booster window timed from the bias.
 
 ```
  pixel Rs --+-- LINE (4 pF, bench) ----------------------+-------------> follower -> OUT -> sampling load
@@ -36,50 +39,59 @@ simulated as schematics with junction areas and estimated wire loads.
 
 ## Results
 
-From `signoff run signoff/albanc.toml` on this tree, 2026-12-24: the core (both VCIIs, C1, R2, the R1
-bank) **extracted** from its drawing (layout/core.py, Magic's capacitance), the bias, VR buffer,
-follower and logic as **schematics** (kit models, estimated wire loads); signoff's own table words
-these rows "on the schematic". tt = typical MOS, 1.2 V, 27 C; worst of the five locked corners from
-the same run. Every row that is missed or not built stands in `signoff/pending` with its reason.
+From `bash .ci/run` on a clean clone of this tree (`signoff run signoff/albanc.toml`, 2026-12-24): the
+core **extracted** from its drawing (Magic's capacitance), the bias, VR buffer, follower and logic as
+**schematics** (kit models, estimated wire loads); signoff's own table words these rows "on the
+schematic". tt = typical MOS, 1.2 V, 27 C; the worst of the five locked corners from the same run.
+Every row that is missed stands in `signoff/pending` with its reason. The results are listed in the
+following table.
 
 | row | limit | tt | worst corner | state |
 |---|---|---|---|---|
-| line bandwidth at code 6 over the bare line | ≥ 2.5 | 3.91 | 2.70 fast_hot | met |
-| the same on the extracted core alone (signoff/core.toml, core_bw) | ≥ 2.5 | 3.91 | 2.70 fast_hot | met: SIGNOFF PASS, DRC clean, LVS match, 17,303 µm² |
-| peaking, top code, 10 kΩ | ≤ 1 dB | 0.05 dB | 1.54 dB fast_cold | missed |
-| peaking, top code, 100 kΩ | ≤ 1 dB | 0.05 dB | 0.13 dB fast_cold | met |
-| peaking, mid code, 2 kΩ | ≤ 1 dB | 1.00 dB | 2.11 dB fast_cold | missed |
-| peaking, 30 mismatch samples at tt | ≤ 1 dB | top 10k 0.74, top 100k 0.32, mid 2k 1.70 dB (worst samples) | | mid 2k missed |
-| cancelled capacitance, code 4, 1 MHz | 2.38 to 3.22 pF | 2.41 pF | (tt only) | met |
-| every code within 15% | ≤ 15% | 14.2% | (tt only) | met |
-| code steps (project rows) | 0.10 to 0.18 pF | 0.125 to 0.130 pF | (tt only) | met |
-| THD, 160 mVpp at 1 MHz, code 4 | ≤ -40 dB | -58.1 dB | -43.9 dB slow_hot | met |
-| added noise, 1 kHz to 20 MHz, code 4 | ≤ 300 µV at slow_hot | | 435 µV slow_hot | missed |
-| supply current | ≤ 1.2 mA | 0.680 mA | (tt only) | met |
-| settling ratio, 100 mV step, code 6 | ≥ 2 | 2.63 | 2.63 tt | met |
-| local loops' least phase margin | ≥ 45° | 52.3° | 49.1° fast_hot | met |
-| main loop's gain margin, top code, 100 kΩ | ≥ 1 dB | 3.16 dB | 2.02 dB fast_cold | met |
-| start-up (worse of 10 kΩ and 100 kΩ) | ≤ 20 µs | 34.5 µs | 48.2 µs slow_hot | missed |
-| saturation margin (project row, sat bench) | ≥ 0 mV | 49.0 mV | 9.5 mV fast_hot | met |
-| DC current out of X1 at 100 kΩ (project row) | within ±0.5 µA | 0.00 µA | 0.31 µA slow_cold | met |
-| stretch: bandwidth ratio at code 7 | ≥ 4 | 4.25 | (tt only) | met |
-| model against transistors: Cn at 1 MHz, worst of eight codes | ≤ 10% | 1.19% | 1.86% fast_hot | met (model, VCIIs fitted in the extracted core) |
-| the model's Cn at code 4 (project row, the code law) | 2.38 to 3.22 pF | 2.386 pF | (tt only) | met (model) |
+| line bandwidth at code 6 over the bare line | ≥ 2.5 | 3.81 | 2.67 fast_hot | met |
+| the same on the extracted core alone (signoff/core.toml, core_bw) | ≥ 2.5 | 3.81 | 2.67 fast_hot | met: SIGNOFF PASS, DRC clean, LVS match, 17,850 µm² |
+| peaking, top code, 10 kΩ | ≤ 1 dB | 0.08 dB | 1.18 dB fast_cold | missed |
+| peaking, top code, 100 kΩ | ≤ 1 dB | 0.13 dB | 0.41 dB slow_hot | met |
+| peaking, mid code, 2 kΩ | ≤ 1 dB | 1.03 dB | 2.08 dB fast_cold | missed |
+| peaking, 30 mismatch samples at tt | ≤ 1 dB | top 10k 0.43, top 100k 0.27, mid 2k 1.52 dB (worst samples) | | mid 2k missed |
+| cancelled capacitance, code 4, 1 MHz | 2.38 to 3.22 pF | 2.435 pF | (tt only) | met |
+| every code within 15% | ≤ 15% | 13.6% | (tt only) | met |
+| code steps (project rows) | 0.10 to 0.18 pF | 0.123 to 0.128 pF | (tt only) | met |
+| THD, 160 mVpp at 1 MHz, code 4 | ≤ -40 dB | -73.8 dB | -52.1 dB fast_hot | met |
+| added noise, 1 kHz to 20 MHz, code 4 | ≤ 300 µV at slow_hot | | 402 µV slow_hot | missed |
+| supply current | ≤ 1.2 mA | 0.691 mA | (tt only) | met |
+| settling ratio, 100 mV step, code 6, 10 kΩ | ≥ 2 | 2.51 | 2.34 slow_hot | met |
+| settling ratio at 100 kΩ (project row) | ≥ 2 | 0.74 | 0.57 slow_hot | missed |
+| line DC gain at 10 kΩ (project row) | ≥ 0.99 | 0.9915 | 0.9913 fast_hot | met |
+| local loops' least phase margin | ≥ 45° | 52.4° | 45.8° fast_cold | met |
+| main loop's gain margin, top code, 100 kΩ | ≥ 1 dB | 3.15 dB | 2.02 dB fast_cold | met |
+| start-up (worst of 10 kΩ and 100 kΩ, RST_N high and released at 6 µs) | ≤ 20 µs | 10.1 µs | 16.0 µs slow_cold | met |
+| saturation margin (project row, sat bench) | ≥ 0 mV | 49.0 mV | 5.0 mV slow_hot | met |
+| DC current out of X1 at 100 kΩ (project row) | within ±0.5 µA | -0.14 µA | 0.15 µA slow_hot | met |
+| the same over 30 mismatch samples at tt (project row) | within ±1.5 µA | -1.42 to +1.31 µA | | met |
+| stretch: bandwidth ratio at code 7 | ≥ 4 | 4.15 | (tt only) | met |
+| model against transistors: Cn at 1 MHz, worst of eight codes | ≤ 10% | 1.84% | 2.51% fast_hot | met (model, VCIIs fitted in the extracted core) |
+| the model's Cn at code 4 (project row, the code law) | 2.38 to 3.22 pF | 2.400 pF | (tt only) | met (model) |
 | logic bench failures and unknown outputs under reset | 0, 0 | 0, 0 | (no corner) | met (RTL in Icarus, kit cells in ngspice at tt) |
 | logic through the stock flow: setup, hold slack, violations | ≥ 0, ≥ 0, 0 | 4.99 ns, 0.417 ns, 0 | slow and fast Liberty, 5% derate | met (routed) |
 
-The DC shift of the line at 100 kΩ is the DC current times 100 kΩ: -0.2 mV at tt, 31 mV at
-slow_cold (startup bench, same run). At DC the canceller loads the line with X1's output resistance
-alone (C1 blocks DC): the line's DC gain from the pixel is 0.96 at 10 kΩ and 0.70 at 100 kΩ at tt
-(0.61 at slow_hot; datasheet levels run, extracted core; design review R21, no row in the
-specification). The level loop of the VR buffer has its unity gain at 25 kHz at tt (loops bench).
+At DC the canceller loads the line with X1's output resistance alone (C1 blocks DC): 1.14-1.23 MOhm
+over the corners (bench dcgain), so the line's DC gain from the pixel is 0.991-0.992 at 10 kΩ and
+0.919-0.923 at 100 kΩ; the DC shift at 100 kΩ is -14 mV at tt and 15 mV at slow_hot (startup bench).
+The level loop of the VR buffer has its unity gain at 16-30 kHz (loops bench); it gives back the charge
+of a line step through R2 as a tail, which is why a 100 kΩ line settles slower than the bare line.
+At the worst crossing for peaking (ss, 1.32 V, -20 C, rppd bcs, MIM wcs) top code at 10 kΩ peaks
+1.87 dB and mid code at 2 kΩ 2.57 dB (peak bench, extracted, listed in `signoff/pending`).
 
-The datasheet, `docs/datasheet.md` (`make datasheet`), has the pins, the operating range, every row
+The datasheet, `docs/datasheet.md` (`make datasheet`), was generated on the second cut and has not
+been regenerated for this one; it has the pins, the operating range, every row
 with its tt and worst figure, the curves (line response at each code, Cn against code over corners,
 bandwidth ratio, the stability map's safe region, noise, THD, step response) and the mode runs. The
 drawn core (`make layout`): ![core layout](docs/layout.png)
 
-Records (not CI gates; extracted core, 2026-12-24): `runs/corners.md` (`make corners`: 80 PVT points,
+Records (not CI gates; extracted core, 2026-12-24). `runs/corners.md`, `runs/stabmap.md` and
+`runs/model-records.md` were made on the second cut and were not rerun for this one; `runs/modes.md`
+is the third cut's (MODES_NOTE). `runs/corners.md` (`make corners`: 80 PVT points,
 thd and noise at each MOS corner's worst points, 30 mismatch samples at slow_cold and slow_hot; 188
 failures listed, most of them peaking with the MIM at wcs and cold) and `runs/modes.md` (`make modes`:
 code change, IBIAS = 0 and the current kick pass at every corner; the 3.5 pF line at top code fails

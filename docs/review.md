@@ -44,16 +44,16 @@ follower and logic as schematics); attempts on the schematic are in runs/.
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
 | R21 | the line never reaches the pixel's level (DC gain 0.955 at 10 kOhm) | `dcgain` (two operating points, pixel 0.70 and 0.80 V, code 4), project row line_dc_gain_10k (at least 0.99, every corner) | met: 0.9913-0.9919 over the corners (X1's output resistance 1.14-1.23 MOhm); 0.919-0.923 at 100 kOhm, printed. VCII #1's cascodes MP1C follow Z1 with their body on their source, so MP1 sees X1's VDS change; VCII #1's long shunts and X cascode on its own VBX1 line cut MN3's share (design note on X1's output resistance; runs/x1-attempts.md) |
-| R22 | the level servo makes a 100 kOhm line slower than the bare line | `settle` 100 kOhm case, project row settle_100k (at least 2, every corner) | SERVO_R22 |
-| R23 | start-up waits on the VR's NB filter | `startup` | SERVO_R23 |
+| R22 | the level servo makes a 100 kOhm line slower than the bare line | `settle` 100 kOhm case, project row settle_100k (at least 2, every corner) | missed at every corner: 0.57 (slow_hot) to 1.13 (fast_hot). The level loop stays at 16-30 kHz: a loop under 500 Hz on a hold capacitor that fits is held off its null by XM1's gate current (8-66 pA, 0.3-2.4 mV) and nanoamp amplifiers lose G at fast_hot; two slow servos were simulated and dropped (design note on the VR servo's start-up; runs/startup-attempts.md). Pending |
+| R23 | start-up waits on the VR's NB filter | `startup` | met: the NB filter is 0.45-1.82 us (XMRF 16 um long); start-up 8.9-16.0 us over the corners (48.2 us before), the worst of four runs (10 and 100 kOhm, RST_N high and RST_N released at 6 us) |
 | R24 | X1's offset current under mismatch | `dcgain` over 30 samples at tt, project row dc_current_x1_mismatch (within +-1.5 uA) | met: -1.42 to +1.31 uA over the samples (1.52 uA of sigma before). VCII #1's shunts at 2.5 um / 1 um (5 times the area), its X cascode 5 um / 2 um, the VR servo's pair and mirror at 4 times their area (their offset reaches X1 through R2); shunts of 4 um / 1.6 um took sigma to 0.54 uA on the schematic but VCII #1's sensor to 40 degrees at fast_cold (runs/x1-attempts.md) |
-| R25 | the worst peaking lies between the locked corners | `make corners` (its own section), listed in signoff/pending under corners:worst_crossing_peak | listed; on the schematic the crossing peaks 0.90 dB (top, 10 kOhm) and 1.93 dB (mid, 2 kOhm) with the third cut (runs/peaking-attempts.md, attempt 6) |
-| R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.20 dB at fast_cold (1.54 before), at most 0.08 dB elsewhere; least local margin 45.4 degrees (VCII #1's Y sensor, fast_cold); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.10 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
-| R27 | the noise row may lie under this architecture's floor | `noise` at slow_hot with its shares | 394 uV against 300 (435 before): VCII #1's shunts fell from 160-174 to 96-99 uV each, VCII #2's short shunts lead at 162 uV each (runs/noise-attempts.md, attempt 6) |
+| R25 | the worst peaking lies between the locked corners | `make corners` (its own section), listed in signoff/pending under corners:worst_crossing_peak | listed: on the third cut's extracted core the crossing peaks 1.87 dB (top, 10 kOhm) and 2.57 dB (mid, 2 kOhm), against 1.18 and 2.08 dB at fast_cold (peak bench on a configuration that adds the crossing as a corner); make corners has not been rerun on the third cut |
+| R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.18 dB at fast_cold (1.54 before), at most 0.08 dB elsewhere; least local margin 45.4 degrees (VCII #1's Y sensor, fast_cold); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.10 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
+| R27 | the noise row may lie under this architecture's floor | `noise` at slow_hot with its shares | 402 uV against 300 (435 before; 394 before the VR's start-up booster and larger servo pair): VCII #1's shunts fell from 160-174 to 96-99 uV each, VCII #2's short shunts lead at 162 uV each (runs/noise-attempts.md, attempt 6) |
 | R28 | large steps | `make modes` (mode_steps, mode_range) | the mode benches print the line's linear range and the largest linear step; the record is rerun on the third cut with `make modes` |
-| P1 | power-up with RST_N high and a servo fast only under reset | `startup` with RST_N high and with RST_N low for its first part | SERVO_P1 |
+| P1 | power-up with RST_N high and a servo fast only under reset | `startup` with RST_N high and with RST_N low for its first part | met: a start-up window timed from the bias (a PMOS on PB charging 1.2 pF, closing 18-29 us after power-up) switches three exact copies of the servo's OTA onto G, so the loop is 61-125 kHz while the IP starts and nulls where the plain loop does; RST_N plays no part, and the runs with RST_N released settle within 0.4 us of those with RST_N high |
 | P2 | code change or RST_N release with a slow servo | `mode_code` and `mode_reset`, judged to the pixel's level | the re-null time is printed at 10 kOhm and 100 kOhm (runs/modes.md) |
-| P3 | the 100 kOhm tail with the servo twenty times slower | `settle` at 100 kOhm; `loops` vr_level_ugf_khz | SERVO_P3 |
+| P3 | the 100 kOhm tail with the servo twenty times slower | `settle` at 100 kOhm; `loops` vr_level_ugf_khz | not met: the loop's unity gain is 16-30 kHz (loops bench), so the 100 kOhm tail stays (R22) |
 | P4 | settling judged to the pixel's level with a DC gain of 0.99 | `settle` (each line to its own final value) and `dcgain` | as planned: settling is judged to each line's own final value and the DC gain is its own row |
 | P5 | MP1C's gate driven from the line | `dcgain` rx1_kohm at every corner | MP1C's gate on Z1 (tracking gain alpha, 0.84) with its body on B1; the NMOS side's own conductance was the larger remainder and was cut instead of adding a PMOS follower (runs/x1-attempts.md) |
 
