@@ -90,8 +90,8 @@ bandwidth ratio, the stability map's safe region, noise, THD, step response) and
 drawn core (`make layout`): ![core layout](docs/layout.png)
 
 Records (not CI gates; extracted core, 2026-12-24). `runs/corners.md`, `runs/stabmap.md` and
-`runs/model-records.md` were made on the second cut and were not rerun for this one; `runs/modes.md`
-is the third cut's (MODES_NOTE). `runs/corners.md` (`make corners`: 80 PVT points,
+`runs/model-records.md` were made on the second cut and were not rerun for this one, and neither was
+`runs/modes.md`; a partial mode run on the third cut is in `runs/third-cut-rows.md`. `runs/corners.md` (`make corners`: 80 PVT points,
 thd and noise at each MOS corner's worst points, 30 mismatch samples at slow_cold and slow_hot; 188
 failures listed, most of them peaking with the MIM at wcs and cold) and `runs/modes.md` (`make modes`:
 code change, IBIAS = 0 and the current kick pass at every corner; the 3.5 pF line at top code fails

@@ -50,9 +50,9 @@ follower and logic as schematics); attempts on the schematic are in runs/.
 | R25 | the worst peaking lies between the locked corners | `make corners` (its own section), listed in signoff/pending under corners:worst_crossing_peak | listed: on the third cut's extracted core the crossing peaks 1.87 dB (top, 10 kOhm) and 2.57 dB (mid, 2 kOhm), against 1.18 and 2.08 dB at fast_cold (peak bench on a configuration that adds the crossing as a corner); make corners has not been rerun on the third cut |
 | R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.18 dB at fast_cold (1.54 before), at most 0.08 dB elsewhere; least local margin 45.4 degrees (VCII #1's Y sensor, fast_cold); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.10 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
 | R27 | the noise row may lie under this architecture's floor | `noise` at slow_hot with its shares | 402 uV against 300 (435 before; 394 before the VR's start-up booster and larger servo pair): VCII #1's shunts fell from 160-174 to 96-99 uV each, VCII #2's short shunts lead at 162 uV each (runs/noise-attempts.md, attempt 6) |
-| R28 | large steps | `make modes` (mode_steps, mode_range) | the mode benches print the line's linear range and the largest linear step; the record is rerun on the third cut with `make modes` |
+| R28 | large steps | `make modes` (mode_steps, mode_range) | the mode benches print the line's linear range and the largest linear step; `make modes` was not rerun on the third cut, so these stand at the second cut's record |
 | P1 | power-up with RST_N high and a servo fast only under reset | `startup` with RST_N high and with RST_N low for its first part | met: a start-up window timed from the bias (a PMOS on PB charging 1.2 pF, closing 18-29 us after power-up) switches three exact copies of the servo's OTA onto G, so the loop is 61-125 kHz while the IP starts and nulls where the plain loop does; RST_N plays no part, and the runs with RST_N released settle within 0.4 us of those with RST_N high |
-| P2 | code change or RST_N release with a slow servo | `mode_code` and `mode_reset`, judged to the pixel's level | the re-null time is printed at 10 kOhm and 100 kOhm (runs/modes.md) |
+| P2 | code change or RST_N release with a slow servo | `mode_code` and `mode_reset`, judged to the pixel's level | judged to the pixel's level the runs fail, because the line's own DC shift (up to 14 mV at 100 kOhm) exceeds the 1 mV band; against the line's level before the change the line is back within 0.2 mV at 10 kOhm and 1.6 mV at 100 kOhm 60 us later (partial mode run, runs/third-cut-rows.md) |
 | P3 | the 100 kOhm tail with the servo twenty times slower | `settle` at 100 kOhm; `loops` vr_level_ugf_khz | not met: the loop's unity gain is 16-30 kHz (loops bench), so the 100 kOhm tail stays (R22) |
 | P4 | settling judged to the pixel's level with a DC gain of 0.99 | `settle` (each line to its own final value) and `dcgain` | as planned: settling is judged to each line's own final value and the DC gain is its own row |
 | P5 | MP1C's gate driven from the line | `dcgain` rx1_kohm at every corner | MP1C's gate on Z1 (tracking gain alpha, 0.84) with its body on B1; the NMOS side's own conductance was the larger remainder and was cut instead of adding a PMOS follower (runs/x1-attempts.md) |

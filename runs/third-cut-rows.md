@@ -79,3 +79,26 @@ VDS = VDS,sat. They are listed in the following table.
 
 At slow_hot the line's top edge (0.877 V) is 127 mV above the 0.75 V level, so a 160 mV up step
 there runs past it.
+
+## 4. Code change and RST_N release on the third cut (partial `make modes`)
+
+`make modes` was started on the third cut (commit 5678dde, extracted core) and stopped after its
+first two benches had run at the five corners; `runs/modes.md` is still the second cut's record. The
+post-processing judges each change to the pixel's level within 1 mV and fails every corner, because
+the line's own DC shift (X1's offset times Rs, -1.5 to +1.5 mV at 10 kOhm and -14 to +14 mV at
+100 kOhm) is larger than that band before any change. Judged to the line's level before the change,
+the figures of mode_code and mode_reset are listed in the following table (mV, line less pixel).
+
+| corner | before, 10 kOhm | after 0 to 7 / 7 to 4 / release to 6, 10 kOhm | before, 100 kOhm | after 0 to 7 / 7 to 4 / release to 6, 100 kOhm |
+|---|---|---|---|---|
+| tt | -1.534 | -1.526 / -1.530 / -1.527 | -14.27 | -14.19 / -14.22 / -14.20 |
+| slow_cold | -1.273 | -1.156 / -1.206 / -1.173 | -11.83 | -10.74 / -11.21 / -10.90 |
+| slow_hot | 1.540 | 1.715 / 1.636 / 1.690 | 14.37 | 16.00 / 15.27 / 15.76 |
+| fast_hot | -0.498 | -0.501 / -0.499 / -0.500 | -4.62 | -4.65 / -4.64 / -4.65 |
+| fast_cold | -1.327 | -1.382 / -1.358 / -1.374 | -12.34 | -12.85 / -12.63 / -12.78 |
+
+At the window's end (60 us) the line is within 0.2 mV of its earlier level at 10 kOhm at every corner,
+and within 1.6 mV at 100 kOhm (slow_hot): the code's new R1 carries X2's offset and the level servo,
+whose DC gain is about 31, nulls it to a slightly different point. The glitch at the change is 12-24
+mV at 10 kOhm and 21-44 mV at 100 kOhm at tt. The other mode benches (the large steps and the line's
+linear range among them) were not rerun on the third cut.
