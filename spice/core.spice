@@ -16,12 +16,12 @@
 * out (layout/core.py writes the view that LVS compares without them).
 .subckt albanc_core LINE VR Y1 Z2 S0 S1 S2 S0_B S1_B S2_B PB PBW PBC NB VBY VBX VBX1 VDD VSS
 * loop break: main, minus of XC1
-XV1 Y1 LINE Z1 PB PBW Z1 NB VBY VBX1 VDD VSS albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u lrs=76u wpc=12u  $ VCII+ #1: X1 on the line; 40 uA sensor and X (X1's step current, 12-16 uA peak, settle bench) on PBW's wide units (X1's VDS,sat under the line's swing, THD); its cascodes MP1C on Z1, a copy of the line (alpha about 0.84), so MP1 sees X1's VDS change and their output conductances cancel at X1 (line DC gain; design note on X1's output resistance); Z1's buffer 160 uA drives C1 (Rz1*C1 in tau2); narrow shunt, wide follower: Z1 sits at 0.26-0.40 V
+XV1 Y1 LINE Z1 PB PBW Z1 NB VBY VBX1 VDD VSS albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u wpc=12u  $ VCII+ #1: X1 on the line; 40 uA sensor and X (X1's step current, 12-16 uA peak, settle bench) on PBW's wide units (X1's VDS,sat under the line's swing, THD); its cascodes MP1C on Z1, a copy of the line (alpha about 0.84), so MP1 sees X1's VDS change and their output conductances cancel at X1 (line DC gain; design note on X1's output resistance); Z1's buffer 160 uA drives C1 (Rz1*C1 in tau2); narrow shunt, wide follower: Z1 sits at 0.26-0.40 V
 XV2 Y2 X2 Z2 PB PB PBC NB VBY VBX VDD VSS albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u wcs=20u wpc=8u  $ VCII+ #2: 80 uA sensor and X on PB take C1's current (twice the first cut's) at a low Ry2; X2's own offset is nulled by the VR servo; Z2's buffer 40 uA drives R2 (a few uA); Z2 held at Y1's level by the VR servo
 XRY2 Y2 Y2C VSS rppd w=12u l=0.5u  $ about 20 Ohm in series with C1 at Y2: damps Y2's sensor loop (54-58 degrees with it on the extracted core, loops bench); the first cut's 100 Ohm times the 4 pF C1 was 0.4 ns of delay
 XC1 Y2C Z1 cap_cmim w=51.6u l=51.6u  $ C1 = 4.0 pF (1.5 fF/um2, 2663 um2): K halved against the first cut for VCII #2's noise share (architecture, second cut, noise); bottom plate (MINUS) on Z1, the driven node
 XCL Y1 Z2 cap_cmim w=10u l=10u  $ lead across R2, 0.15 pF (zero at about 170 MHz): takes back the phase of C1's path at top code (peaking at 10 kOhm, fast_cold); 0.2 pF put both Y sensors under 45 degrees at fast_cold (38.3, loops bench)
-XR2 Z2 Y1 VSS albanc_r2  $ R2: 18.6 rppd units of R1's unit, 6.3 kOhm, so K holds over corners and Ry1 + Rz2 stays a few % of R2
+XR2 Z2 Y1 VSS albanc_r2  $ R2: 18 rppd units of R1's unit and a trim, about 6.2 kOhm, so K holds over corners and Ry1 + Rz2 stays a few % of R2
 XB X2 VR S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_r1bank  $ R1 = 15 + n units between X2 and VR, code n
 XCW_LINE LINE VSS cparasitic c=20f  $ wire: X1 to the core's edge, about 100 um of Metal2
 XCW_Z1 Z1 VSS cparasitic c=5f  $ wire: Z1 to C1's bottom plate
@@ -33,7 +33,7 @@ XCW_VR VR VSS cparasitic c=10f  $ wire: VR to the bank's far end
 .ends albanc_core
 
 * R2: 18 rppd units in series (the R1 bank's unit, w = 1 um, l = 1.055 um, 341 Ohm at tt: 70 Ohm of
-* heads and contacts plus 257 Ohm/um) and a short trim unit, about 6.3 kOhm, so K = R1/R2 holds over
+* heads and contacts plus 257 Ohm/um) and a short trim unit, about 6.2 kOhm, so K = R1/R2 holds over
 * corners. Against the
 * first cut's 7 units: C1 doubled (K halved) and R2 >> Ry1 + Rz2 (architecture, second cut). 18 units
 * centre Cn at about 86% of the code values at tt on the extracted core: the cancel row's 2.38 pF

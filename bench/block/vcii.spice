@@ -35,7 +35,7 @@ VYL yl 0 dc 0.26
 
 * -- XB: alpha, Cx, Rx, Rz with X driven as the line --
 VXB x_b 0 dc {vx} ac 1
-XB y_b x_b z_b pbb pbwb z_b nbb vbyb vbx1b vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u lrs=76u wpc=12u
+XB y_b x_b z_b pbb pbwb z_b nbb vbyb vbx1b vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u wpc=12u
 XC1B yc z_b cap_cmim w=51.6u l=51.6u
 VYC yc 0 dc 0.26
 XR2B y_b yl2 0 albanc_r2
