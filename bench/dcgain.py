@@ -3,19 +3,17 @@
 # dcgain.py: figures of the line's DC gain bench
 # ====================================================================================================
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from runfiles import check_op
+
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 LEVELS = (0.70, 0.75, 0.80)
 SOURCES = {"10k": 10e3, "100k": 100e3}
 
-# ngspice's last resorts and its failures. Gmin or source stepping that completes is a converged point,
-# and the singular-matrix warnings before it are not failures.
-FALLBACK = re.compile(r"transient op|dc solution failed|iteration limit|timestep too small|no convergence", re.I)
 
 
 def fail(message):
@@ -38,12 +36,7 @@ def sweep(name):
 
 # log check
 log = FOLDER / "run.log"
-try:
-    found = FALLBACK.search(log.read_text(errors="replace"))
-except OSError as error:
-    fail(f"can't read {log}: {error}")
-if found:
-    fail(f"the operating point did not converge on its own ('{found[0]}' in {log})")
+check_op(log, fail, "the operating point")
 
 # figures
 figures = {}

@@ -22,27 +22,18 @@ from pathlib import Path
 
 import numpy as np
 
+from runfiles import columns
+
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 STEP = 0.1
 BAND = 0.01 * STEP
 FINAL_S = 100e-9
 
-# (file, columns, edges as (start, stop, sign, name), figure suffix)
+# (file, column count, edges as (start, stop, sign, name), figure suffix)
 RUNS = [
     ("settle.txt", 8, [(1e-6, 3e-6, +1, "up"), (3e-6, 5e-6, -1, "down")], ""),
     ("settle_100k.txt", 4, [(1e-6, 6e-6, +1, "up"), (6e-6, 11e-6, -1, "down")], "_100k"),
 ]
-
-
-def read(name, columns):
-    path = FOLDER / name
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        sys.exit(f"settle.py: can't read {path}: {error}")
-    if data.shape[1] != columns or len(data) < 100:
-        sys.exit(f"settle.py: {path} has {data.shape[1]} columns and {len(data)} rows, not {columns} columns of a run")
-    return data
 
 
 def settling(t, v, start, stop):
@@ -56,10 +47,10 @@ def settling(t, v, start, stop):
 
 
 def main():
-    for name, columns, edges, suffix in RUNS:
-        data = read(name, columns)
+    for name, count, edges, suffix in RUNS:
+        data = columns(FOLDER / name, count, "settle.py")
         t, line, bare = data[:, 0], data[:, 1], data[:, 3]
-        ix1 = data[:, 7] + data[:, 5] if columns == 8 else None
+        ix1 = data[:, 7] + data[:, 5] if count == 8 else None
         ratios, overshoot, peak = [], 0.0, 0.0
         for start, stop, sign, edge in edges:
             t_bare, _ = settling(t, bare, start, stop)

@@ -29,6 +29,8 @@ from pathlib import Path
 
 import numpy as np
 
+from runfiles import columns
+
 FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
 T90 = 0.9e-6
 TAIL = 2e-6
@@ -38,24 +40,13 @@ SUPPLY_BAND = 0.05
 V_PIX = 0.75
 RS_HIGH = 100e3
 
-# (file, columns, label)
+# (file, column count, label)
 RUNS = {
     "10k": ("startup_10k.txt", 8, "10 kOhm"),
     "100k": ("startup_100k.txt", 8, "100 kOhm"),
     "rst_10k": ("startup_rst_10k.txt", 4, "10 kOhm, RST_N released"),
     "rst_100k": ("startup_rst_100k.txt", 4, "100 kOhm, RST_N released"),
 }
-
-
-def read(name, columns):
-    path = FOLDER / name
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        sys.exit(f"startup.py: can't read {path}: {error}")
-    if data.shape[1] != columns or len(data) < 100:
-        sys.exit(f"startup.py: {path} has {data.shape[1]} columns and {len(data)} rows, not {columns} columns of a run")
-    return data
 
 
 def settle(label, t, line, idd):
@@ -76,8 +67,8 @@ def settle(label, t, line, idd):
 
 def main():
     results, sink = {}, None
-    for key, (name, columns, label) in RUNS.items():
-        data = read(name, columns)
+    for key, (name, count, label) in RUNS.items():
+        data = columns(FOLDER / name, count, "startup.py")
         t, line, idd = data[:, 0], data[:, 1], -data[:, 3]
         results[key] = settle(label, t, line, idd)
         if key == "100k":

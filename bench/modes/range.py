@@ -12,12 +12,12 @@ from wave import FOLDER, emit
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from loops import CORE_PATH, CoreMap, MapError, core_schematic, is_flat, netlist_text, subckts  # noqa: E402
+from runfiles import check_op  # noqa: E402
 
 # X1's devices in the core's schematic view: the PMOS source, then the NMOS sink's cascode and copy
 SOURCE = ["xv1.xmp3"]
 SINK = ["xv1.xmn3c", "xv1.xmn3"]
 LEVEL = 0.75
-FALLBACK = re.compile(r"transient op|dc solution failed|iteration limit|timestep too small|no convergence", re.I)
 
 
 def fail(message):
@@ -54,12 +54,7 @@ def edge(pixel, margin, upward):
 
 # log check
 log = FOLDER / "run.log"
-try:
-    found = FALLBACK.search(log.read_text(errors="replace"))
-except OSError as error:
-    fail(f"can't read {log}: {error}")
-if found:
-    fail(f"an operating point did not converge on its own ('{found[0]}' in {log})")
+check_op(log, fail, "an operating point")
 
 names, data = read_raw(FOLDER / "range.raw")
 if "v(line)" not in names:
