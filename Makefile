@@ -35,11 +35,14 @@ blocks: | build
 	done; \
 	if [ -n "$$failed" ]; then echo "make blocks: block benches that did not run:$$failed"; exit 1; fi
 
-# What CI runs: the list of what is not met or not built yet, then the whole sign-off of every
-# configuration in signoff/, the canceller's last, so that the last line is its verdict. Fails when any
-# run ends non-zero (SIGNOFF FAIL or ERROR), after running them all.
+# What CI runs: the measurement scripts' known-answer tests (tests/), the list of what is not met or not
+# built yet, then the whole sign-off of every configuration in signoff/, the canceller's last, so that
+# the last line is its verdict. Fails when the tests or any run end non-zero (SIGNOFF FAIL or ERROR),
+# after running them all.
 test: layout osdi
-	@echo "---- signoff/pending: rows not met and parts not built yet ----"; cat signoff/pending || exit 1; \
+	@echo "---- tests/: known answers of the measurement scripts ----"; \
+	python3 -m unittest discover -s tests -v || exit 1; \
+	echo "---- signoff/pending: rows not met and parts not built yet ----"; cat signoff/pending || exit 1; \
 	failed=""; for c in $(CONFIGS); do \
 	  echo "---- $(SIGNOFF) run $$c ----"; \
 	  $(SIGNOFF) run $$c || failed="$$failed $$c"; \

@@ -19,6 +19,8 @@ def columns(path, count, program):
         sys.exit(f"{program}: can't read {path}: {error}")
     if data.shape[1] != count or len(data) < 100:
         sys.exit(f"{program}: {path} has {data.shape[1]} columns and {len(data)} rows, not {count} columns of a run")
+    if not np.isfinite(data).all():
+        sys.exit(f"{program}: {path} holds a value that is not a number")
     return data
 
 

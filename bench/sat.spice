@@ -89,6 +89,15 @@
 * exclude xvr.xmsg2    switch: as xmsg1
 * exclude xvr.xmpgt    switch: holds the T-switch's middle node at VR in operation
 * exclude xvr.xmsf     switch: shorts part of the Z2 filter during the start-up window, open in operation
+* exclude xvr.xmpq     window reset: PB's detector, in triode against its pull-down in operation
+* exclude xvr.xmnq1    window reset: the detector's pull-down (gate on VDD), triode in operation
+* exclude xvr.xmnq2    window reset: as xmnq1, in series
+* exclude xvr.xmnq3    window reset: as xmnq1, in series
+* exclude xvr.xmnq4    window reset: as xmnq1, in series
+* exclude xvr.xmqp     window reset: inverter, logic
+* exclude xvr.xmqn     window reset: inverter, logic
+* exclude xvr.xmr1     window reset: switch on W, open in operation
+* exclude xvr.xmr2     window reset: as xmr1
 *
 * To add a device: one `save` line below with its [vds] and [vdss] (the path as in the netlist, lower
 * case, the PSP instance nsg13_lv_nmos or nsg13_lv_pmos), or an `* exclude` line above with the reason

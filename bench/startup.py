@@ -49,8 +49,8 @@ RUNS = {
 }
 
 
-def settle(label, t, line, idd):
-    """Final line level, final supply current and settling time (s) of one run."""
+def settle(label, t, line, idd, start=T90):
+    """Final line level, final supply current and settling time (s) from START of one run."""
     last = t >= t[-1] - TAIL
     drift = np.ptp(line[last])
     if drift >= DRIFT:
@@ -58,11 +58,11 @@ def settle(label, t, line, idd):
                  f"{t[-1] * 1e6:.0f} us run (at most {DRIFT * 1e3:.0f} mV): not settled, lengthen the run")
     v_end, i_end = line[last].mean(), idd[last].mean()
     bad = (np.abs(line - v_end) > LINE_BAND) | (np.abs(idd - i_end) > SUPPLY_BAND * abs(i_end))
-    after = np.nonzero(bad & (t >= T90))[0]
+    after = np.nonzero(bad & (t >= start))[0]
     if len(after) and t[after[-1]] > t[-1] - TAIL:
         sys.exit(f"startup.py: {label} run: the line or the supply current is still moving in the last 2 us")
-    done = t[after[-1] + 1] if len(after) else T90
-    return v_end, i_end, done - T90
+    done = t[after[-1] + 1] if len(after) else start
+    return v_end, i_end, done - start
 
 
 def main():

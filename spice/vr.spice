@@ -8,7 +8,8 @@
 *
 * The level loop runs at 25 kHz at tt. While the IP starts, a booster of three more copies of the
 * servo's OTA is switched onto G and a switch shortens the Z2 filter, so the loop runs near 100 kHz.
-* The window is timed from the bias, never from RST_N. The booster's devices run at the OTA's own
+* The window is timed from the bias, never from RST_N, and opens afresh whenever PB loses its current
+* (no reference, or the supply off and back). The booster's devices run at the OTA's own
 * current density, so both loops null at the same point and the hand-over leaves the line where it
 * is. A loop under 1 kHz was not built because XM1's gate current (8 to 66 pA over the corners) holds
 * it off its null (design note on the VR level servo's start-up booster).
@@ -39,6 +40,20 @@ XMPC  w   PB  VDD VDD sg13_lv_pmos w=0.15u l=18u        $ about 20 nA into CW on
 XCW   w   VSS         cap_cmim     w=28.3u l=28.3u      $ 1.2 pF: the window closes 18 to 29 us after start over the corners
 XMI1P wb  w   VDD VDD sg13_lv_pmos w=0.15u l=4u         $ long L: W crosses the threshold slowly, so the crossover current stays small
 XMI1N wb  w   VSS VSS sg13_lv_nmos w=0.15u l=4u
+
+* ---- window reset ----
+* While PB carries no current (no reference, or the supply coming back), RW holds W at VSS, so each
+* return of the bias opens a whole window. XCW has no other way down: through a short power-down W
+* keeps 0.3 to 0.4 V, enough to close the window within microseconds of the return.
+XMPQ  q   PB  VDD VDD sg13_lv_pmos w=1u    l=2u         $ about an eighth of a unit: 1.3 to 1.4 uA to spare once PB forms
+XMNQ1 q   VDD q1  VSS sg13_lv_nmos w=0.15u l=20u        $ pull-down without PB: four in series, 0.15 to 0.44 uA, under a third of XMPQ's at every corner
+XMNQ2 q1  VDD q2  VSS sg13_lv_nmos w=0.15u l=20u
+XMNQ3 q2  VDD q3  VSS sg13_lv_nmos w=0.15u l=20u
+XMNQ4 q3  VDD VSS VSS sg13_lv_nmos w=0.15u l=20u
+XMQP  rw  q   VDD VDD sg13_lv_pmos w=0.15u l=1u         $ inverter: RW high while PB is off
+XMQN  rw  q   VSS VSS sg13_lv_nmos w=0.15u l=1u
+XMR1  w   rw  wr  VSS sg13_lv_nmos w=0.15u l=2u         $ stack of two: empties CW in under 0.5 us, leaks 2 nA at most (fast_hot) against XMPC's 20 nA
+XMR2  wr  rw  VSS VSS sg13_lv_nmos w=0.15u l=2u
 
 * ---- booster: three copies of the OTA ----
 * The booster always runs, and only its output is switched. Switching its tail off gave G a kick of

@@ -1,8 +1,8 @@
 # Albanc: the design review's findings, their tests and their state
 
 One row for each finding of *Albanc design review of the plan* (R1 to R12) and of its review of the
-first cut (R13 to R20), of its review of the second cut (R21 to R28) and of the third cut's plan (P1 to
-P5). "Test" names the bench or
+first cut (R13 to R20), of its review of the second cut (R21 to R28), of the third cut's plan (P1 to
+P5) and R29 of its review of the third cut. "Test" names the bench or
 run that shows the finding; "State" says what that run showed. Figures are from
 `signoff run signoff/albanc.toml` on 2026-12-24 and from `signoff sim` of the block benches at tt, on
 the schematic (kit models, estimated wire loads), unless a row says otherwise. The second review's
@@ -51,6 +51,7 @@ follower and logic as schematics); attempts on the schematic are in runs/.
 | R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.18 dB at fast_cold (1.54 before), at most 0.08 dB elsewhere; least local margin 45.4 degrees (VCII #1's Y sensor, fast_cold); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.10 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
 | R27 | the noise row may lie under this architecture's floor | `noise` at slow_hot with its shares | 402 uV against 300 (435 before; 394 before the VR's start-up booster and larger servo pair): VCII #1's shunts fell from 160-174 to 96-99 uV each, VCII #2's short shunts lead at 162 uV each (runs/noise-attempts.md, attempt 6) |
 | R28 | large steps | `make modes` (mode_steps, mode_range) | the mode benches print the line's linear range and the largest linear step; `make modes` was not rerun on the third cut, so these stand at the second cut's record |
+| R29 | start-up after a lost reference or a power-down | `restart`, project row startup_return | met: a detector on PB holds the window's node at VSS while PB is off; 9.7 to 18.3 µs over the corners (extracted core) |
 | P1 | power-up with RST_N high and a servo fast only under reset | `startup` with RST_N high and with RST_N low for its first part | met: a start-up window timed from the bias (a PMOS on PB charging 1.2 pF, closing 18-29 us after power-up) switches three exact copies of the servo's OTA onto G, so the loop is 61-125 kHz while the IP starts and nulls where the plain loop does; RST_N plays no part, and the runs with RST_N released settle within 0.4 us of those with RST_N high |
 | P2 | code change or RST_N release with a slow servo | `mode_code` and `mode_reset`, judged to the pixel's level | judged to the pixel's level the runs fail, because the line's own DC shift (up to 14 mV at 100 kOhm) exceeds the 1 mV band; against the line's level before the change the line is back within 0.2 mV at 10 kOhm and 1.6 mV at 100 kOhm 60 us later (partial mode run, runs/third-cut-rows.md) |
 | P3 | the 100 kOhm tail with the servo twenty times slower | `settle` at 100 kOhm; `loops` vr_level_ugf_khz | not met: the loop's unity gain is 16-30 kHz (loops bench), so the 100 kOhm tail stays (R22) |

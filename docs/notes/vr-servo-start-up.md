@@ -14,18 +14,21 @@ from 1 MΩ to 0.25 MΩ. The loop then runs four times faster, and it hands over 
 loop without moving the line.
 
 The window opens when PB forms: a PMOS on PB charges 1.2 pF from 0 V, and an inverter on that node
-opens the switches when it crosses its threshold. RST_N plays no part. The following table gives the
-level loop in both states (loops bench, and the same AC run with the window held open) and the time
-at which the window closes in the startup bench's 100 kΩ run (extracted core, VR buffer as a
-schematic, 2026-12-24).
+opens the switches when it crosses its threshold. RST_N plays no part. A detector on PB holds the
+node at 0 V while the PMOS units carry no current, so the window opens afresh after a lost reference
+or a power-down (design note on start-up after a short power-down). The following table gives the
+level loop in both states (loops bench, and the same AC run with the window held open, 2026-12-24)
+and the time at which the window closes after the supply reaches 90% in the startup bench's 100 kΩ
+run with RST_N high (a copy of that run with the window's nodes saved, 2026-12-25). Both are on the
+extracted core with the VR buffer as a schematic.
 
 | corner | plain loop, unity gain | plain loop, margin | window open, unity gain | window open, margin | window closes |
 |---|---|---|---|---|---|
-| tt | 24.9 kHz | 80.7° | 101 kHz | 84.6° | 23.2 µs |
-| slow_cold | 20.3 kHz | 77.6° | 82 kHz | 80.0° | 29.4 µs |
-| slow_hot | 15.1 kHz | 83.7° | 61 kHz | 85.4° | 28.8 µs |
+| tt | 24.9 kHz | 80.7° | 101 kHz | 84.6° | 22.7 µs |
+| slow_cold | 20.3 kHz | 77.6° | 82 kHz | 80.0° | 28.9 µs |
+| slow_hot | 15.1 kHz | 83.7° | 61 kHz | 85.4° | 28.3 µs |
 | fast_hot | 26.9 kHz | 85.1° | 110 kHz | 88.7° | 17.9 µs |
-| fast_cold | 30.2 kHz | 71.5° | 125 kHz | 77.1° | 21.4 µs |
+| fast_cold | 30.2 kHz | 71.5° | 125 kHz | 77.1° | 21.1 µs |
 
 The booster's input on Y1 goes through 0.25 MΩ, because its 0.2 pF of gate on Y1 took 8° from
 VCII #1's sensor loop.
