@@ -40,7 +40,7 @@ afresh after a lost reference or a power-down.
 
 ## Results
 
-From `bash .ci/run` on a clean clone of this tree (`signoff run signoff/albanc.toml`, 2026-12-24): the
+From `bash .ci/run` on a clean clone of this tree (`signoff run signoff/albanc.toml`, 2026-12-25): the
 core **extracted** from its drawing (Magic's capacitance), the bias, VR buffer, follower and logic as
 **schematics** (kit models, estimated wire loads); signoff's own table words these rows "on the
 schematic". tt = typical MOS, 1.2 V, 27 C; the worst of the five locked corners from the same run.
@@ -66,7 +66,7 @@ following table.
 | line DC gain at 10 kΩ (project row) | ≥ 0.99 | 0.9915 | 0.9913 fast_hot | met |
 | local loops' least phase margin | ≥ 45° | 52.4° | 45.8° fast_cold | met |
 | main loop's gain margin, top code, 100 kΩ | ≥ 1 dB | 3.15 dB | 2.02 dB fast_cold | met |
-| start-up (worst of 10 kΩ and 100 kΩ, RST_N high and released at 6 µs) | ≤ 20 µs | 10.1 µs | 16.0 µs slow_cold | met |
+| start-up (worst of 10 kΩ and 100 kΩ, RST_N high and released at 6 µs) | ≤ 20 µs | 10.2 µs | 16.0 µs slow_cold | met |
 | start-up after 10 µs off, supply and IBIAS or IBIAS alone (project row, restart bench) | ≤ 20 µs | 13.6 µs | 18.3 µs slow_cold | met |
 | saturation margin (project row, sat bench) | ≥ 0 mV | 49.0 mV | 5.0 mV slow_hot | met |
 | DC current out of X1 at 100 kΩ (project row) | within ±0.5 µA | -0.14 µA | 0.15 µA slow_hot | met |
