@@ -52,7 +52,7 @@ XMNQ3 q2  VDD q3  VSS sg13_lv_nmos w=0.15u l=20u
 XMNQ4 q3  VDD VSS VSS sg13_lv_nmos w=0.15u l=20u
 XMQP  rw  q   VDD VDD sg13_lv_pmos w=0.15u l=1u         $ inverter: RW high while PB is off
 XMQN  rw  q   VSS VSS sg13_lv_nmos w=0.15u l=1u
-XMR1  w   rw  wr  VSS sg13_lv_nmos w=0.15u l=2u         $ stack of two: empties CW in under 0.5 us, leaks 2 nA at most (fast_hot) against XMPC's 20 nA
+XMR1  w   rw  wr  VSS sg13_lv_nmos w=0.15u l=2u         $ stack of two: empties CW in under 0.5 us, leaks about 2 nA at fast_hot against XMPC's 20 nA
 XMR2  wr  rw  VSS VSS sg13_lv_nmos w=0.15u l=2u
 
 * ---- booster: three copies of the OTA ----
