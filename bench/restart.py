@@ -5,9 +5,9 @@
 """Reads the three runs of bench/restart.spice in $SIGNOFF_DIR.
 
 restart_10k.txt, restart_100k.txt (supply and reference off) and restart_ref_100k.txt (reference
-alone off) hold time and value of V(LINE), I(VDDIP) and V(VDDIP). A run's settling time runs from the return at 90% (71.09 us) until the supply current stays within 5%
-and the line within 5 mV of their final values, the means over the run's last 2 us (as startup.py
-counts).
+alone off) hold time and value of V(LINE), I(VDDIP) and V(VDDIP). A run's settling time runs from the
+return at 90% (71.09 us) until the supply current stays within 5% and the line within 5 mV of their
+final values, the means over the run's last 2 us (as startup.py counts).
 
 Figures:
     settle_us                   the worst of the three runs (startup_return)
@@ -46,7 +46,7 @@ def main():
     for key, (name, label, what, column, window, fraction) in RUNS.items():
         data = columns(FOLDER / name, 6, "restart.py")
         t, line, idd = data[:, 0], data[:, 1], -data[:, 3]
-        v_end, i_end, times[key] = settle(label, t, line, idd, RETURN_90)
+        v_end, i_end, times[key] = settle(label, t, line, idd, RETURN_90, "restart.py")
 
         off = (t > window[0]) & (t < window[1])
         level = np.abs(data[:, column])

@@ -49,18 +49,19 @@ RUNS = {
 }
 
 
-def settle(label, t, line, idd, start=T90):
-    """Final line level, final supply current and settling time (s) from START of one run."""
+def settle(label, t, line, idd, start=T90, program="startup.py"):
+    """Final line level, final supply current and settling time (s) from START of one run; PROGRAM
+    names the script in its errors."""
     last = t >= t[-1] - TAIL
     drift = np.ptp(line[last])
     if drift >= DRIFT:
-        sys.exit(f"startup.py: {label} run: the line moved {drift * 1e3:.2f} mV over the last 2 us of the "
+        sys.exit(f"{program}: {label} run: the line moved {drift * 1e3:.2f} mV over the last 2 us of the "
                  f"{t[-1] * 1e6:.0f} us run (at most {DRIFT * 1e3:.0f} mV): not settled, lengthen the run")
     v_end, i_end = line[last].mean(), idd[last].mean()
     bad = (np.abs(line - v_end) > LINE_BAND) | (np.abs(idd - i_end) > SUPPLY_BAND * abs(i_end))
     after = np.nonzero(bad & (t >= start))[0]
     if len(after) and t[after[-1]] > t[-1] - TAIL:
-        sys.exit(f"startup.py: {label} run: the line or the supply current is still moving in the last 2 us")
+        sys.exit(f"{program}: {label} run: the line or the supply current is still moving in the last 2 us")
     done = t[after[-1] + 1] if len(after) else start
     return v_end, i_end, done - start
 
