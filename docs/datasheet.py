@@ -394,17 +394,20 @@ def plot_noise(sims, path):
 
 
 def plot_step(sims, path):
-    data = np.loadtxt(sims.run_dir("settle", "tt") / "settle.txt")
-    t = data[:, 0] * 1e6
-    fig, ax = plt.subplots(**PLOT)
-    ax.plot(t, data[:, 3] * 1e3, "k--", lw=1, label="bare line")
-    ax.plot(t, data[:, 1] * 1e3, lw=1, label="with Albanc, code 6")
-    ax.set_xlim(0.8, 5)
-    ax.set_xlabel("time (µs)")
-    ax.set_ylabel("V(LINE) (mV)")
-    ax.set_title("100 mV pixel step up and down, 10 kΩ, tt", fontsize=9)
-    ax.legend(fontsize=7)
-    ax.grid(True, lw=0.3)
+    folder = sims.run_dir("settle", "tt")
+    fig, axes = plt.subplots(1, 2, **PLOT)
+    for ax, step in zip(axes, ("up", "down")):
+        data = np.loadtxt(folder / f"settle_10k_{step}.txt")
+        t = data[:, 0] * 1e6
+        ax.plot(t, data[:, 3] * 1e3, "k--", lw=1, label="bare line")
+        ax.plot(t, data[:, 1] * 1e3, lw=1, label="with Albanc, code 6")
+        ax.set_xlim(0.1, 1.2)
+        ax.set_xlabel("time (µs)")
+        ax.set_title(f"step {step}", fontsize=8)
+        ax.grid(True, lw=0.3)
+    axes[0].set_ylabel("V(LINE) (mV)")
+    axes[0].legend(fontsize=7)
+    fig.suptitle("100 mV pixel steps, 10 kΩ, tt", fontsize=9)
     save(fig, path)
 
 
@@ -793,12 +796,12 @@ def build(args):
     shares = sorted(((v, k[6:-3]) for k, v in noise.items() if k.startswith("share_") and k.endswith("_uv")), reverse=True)
     if shares:
         md += ["Largest shares (same run): " + ", ".join(f"{k} {num(v)} µV" for v, k in shares[:6]) + ".", ""]
-    md += img("step", f"Step response: 100 mV pixel step up at 1 µs and down at 3 µs, code 6, 10 kΩ, with and "
+    md += img("step", f"Step response: 100 mV pixel steps up and down, each from a line at rest, code 6, 10 kΩ, with and "
               f"without the canceller: {sims.caption('settle', 'tt')}. 1% settling: up {num(settle['t_up_ns'])} ns "
               f"(bare {num(settle['t_bare_up_ns'])} ns), down {num(settle['t_down_ns'])} ns (bare "
               f"{num(settle['t_bare_down_ns'])} ns), ratio {num(settle['ratio'])}, overshoot "
               f"{num(settle['overshoot_pct'])}%, X1's current peak {num(settle['peak_ix1_ua'])} µA. "
-              + step_levels(sims.run_dir("settle", "tt") / "settle.txt"))
+              + step_levels(sims.run_dir("settle", "tt")))
     md += ["The drawn core (`make layout`): both VCIIs, C1, R2 and the R1 bank.", "",
            f"![layout]({os.path.relpath(ROOT / 'docs/layout.png', folder)})", "",
            f"*The core's layout: `make layout` (layout/core.py), drawn view, {stamp(layout_png)}.*", ""]
@@ -904,18 +907,15 @@ def build(args):
     print(f"datasheet: wrote {rel(out_md)} and " + ", ".join(rel(p) for p in png.values()))
 
 
-def step_levels(path):
-    """The step that each line reaches by the end of its 2 us window (the settle bench's own finals)."""
-    data = np.loadtxt(path)
-    t = data[:, 0]
-
-    def level(column, start, stop):
-        return data[(t >= start) & (t < stop), column].mean()
-
-    line = 1e3 * (level(1, 2.9e-6, 3e-6) - level(1, 0.9e-6, 1e-6))
-    bare = 1e3 * (level(3, 2.9e-6, 3e-6) - level(3, 0.9e-6, 1e-6))
-    return (f"The canceller's line reaches {num(line)} mV of the 100 mV step by 2 µs after the edge (the bare line "
-            f"{num(bare)} mV): the settling times are to each line's own final value.")
+def step_levels(folder):
+    """How far the canceller's line is from its operating point 2 us after each edge (the settle bench's finals)."""
+    out = []
+    for step in ("up", "down"):
+        final = np.loadtxt(folder / f"settle_10k_{step}_op.txt", ndmin=1)[1]
+        data = np.loadtxt(folder / f"settle_10k_{step}.txt")
+        out.append(f"{step} {num(1e3 * abs(data[-1, 1] - final))} mV")
+    return ("Each line is judged to its operating point with the pixel at the new level; 2 µs after the edge "
+            f"the canceller's line is {', '.join(out)} from it (settle bench, tail_mv).")
 
 
 def mode_lines(modes):

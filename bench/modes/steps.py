@@ -4,7 +4,8 @@
 Reads steps_<mV>.txt (time and value of V(LINE), V(LINEB), I(VPIX)) from $SIGNOFF_DIR.
 Edges: up at 1 us, down at 3 us (positive excursion), down at 5 us, up at 7 us (negative one), each
 with 2 us to settle. For each edge the 1% settling time is the last moment the line is more than 1%
-of the step from its final value (the mean of the window's last 100 ns), as settle.py reads it.
+of the step from its final value, here the mean of the window's last 100 ns (the settle bench judges
+to the operating point at the new level instead, design review R33).
 The current out of the IP's LINE port is -I(VPIX) - CLINE dV(LINE)/dt (the source's current into
 the line less the line capacitor's; CLINE = 4 pF as steps.spice sets it). Prints per step:
 t_<mV>_<edge>_ns, t_bare_<mV>_<edge>_ns, ratio_<mV> (the worst edge's), overshoot_<mV>_pct (the
