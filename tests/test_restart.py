@@ -1,16 +1,12 @@
 # ==========================================================================
 # test_restart.py: known answers for bench/restart.py
 # ==========================================================================
-import os
-import subprocess
-import sys
-import tempfile
 import unittest
-from pathlib import Path
 
 import numpy as np
 
-BENCH = Path(__file__).resolve().parent.parent / "bench"
+from postrun import run_post
+
 RETURN_90 = 71.09e-6
 VDD = 1.2
 IDD = 0.69e-3
@@ -40,19 +36,7 @@ def run_file(settle_us, tail_mv=20.0, off=True, reference=False):
 
 class Restart(unittest.TestCase):
     def run_post(self, files):
-        with tempfile.TemporaryDirectory() as folder:
-            for name, rows in files.items():
-                if isinstance(rows, str):
-                    Path(folder, name).write_text(rows)
-                else:
-                    np.savetxt(Path(folder, name), rows)
-            result = subprocess.run([sys.executable, str(BENCH / "restart.py")], capture_output=True,
-                                    text=True, env={**os.environ, "SIGNOFF_DIR": folder})
-        figures = {}
-        for line in result.stdout.splitlines():
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-        return result.returncode, figures, result.stderr
+        return run_post("restart.py", files)
 
     def three(self, a, b, c, **options):
         return {"restart_10k.txt": run_file(a, **options), "restart_100k.txt": run_file(b, **options),

@@ -1,16 +1,12 @@
 # ==========================================================================
 # test_settle.py: known answers for bench/settle.py
 # ==========================================================================
-import os
-import subprocess
-import sys
-import tempfile
 import unittest
-from pathlib import Path
 
 import numpy as np
 
-BENCH = Path(__file__).resolve().parent.parent / "bench"
+from postrun import run_post
+
 EDGE = 0.2e-6
 FINE_END = {"10k": 2.2e-6, "100k": 5.2e-6}
 LONG_END = {"10k": 40.2e-6, "100k": 60.2e-6}
@@ -48,19 +44,7 @@ def case(tau_line=15e-9, tau_bare=40e-9, tail_mv=0.0, tail_tau=5e-6, long_shift=
 
 class Settle(unittest.TestCase):
     def run_post(self, files):
-        with tempfile.TemporaryDirectory() as folder:
-            for name, rows in files.items():
-                if isinstance(rows, str):
-                    Path(folder, name).write_text(rows)
-                else:
-                    np.savetxt(Path(folder, name), rows)
-            result = subprocess.run([sys.executable, str(BENCH / "settle.py")], capture_output=True,
-                                    text=True, env={**os.environ, "SIGNOFF_DIR": folder})
-        figures = {}
-        for line in result.stdout.splitlines():
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-        return result.returncode, figures, result.stderr
+        return run_post("settle.py", files)
 
     def test_exponentials(self):
         code, figures, error = self.run_post(case())
