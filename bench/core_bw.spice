@@ -27,7 +27,7 @@ VC2 code2 0 {vdd*floor(code/4)}
 VRST rst_n 0 {vdd}
 XBIAS ibias nb nbc pb pbc vby vbx vbx1 pbw vddip 0 albanc_bias
 XCORE line vr y1 z2 s0 s1 s2 s0_b s1_b s2_b pb pbw pbc nb vby vbx vbx1 vddip 0 albanc_core
-XVR vr y1 z2 line pb nb vddip 0 albanc_vr
+XVR vr y1 z2 out pb nb vddip 0 albanc_vr
 XFOL line out nb vddip 0 albanc_follower
 XCTRL code0 code1 code2 rst_n s0 s1 s2 s0_b s1_b s2_b vddip 0 albanc_ctrl
 XCW_PB pb 0 cparasitic c=10f

@@ -2,11 +2,6 @@
 * with 2 kOhm (six peaking rows; the 30 mismatch samples rerun this short bench).
 * Peaking = max over f of |H(f)| / |H(1 kHz)|, H = V(LINE)/V(PIX), 1 kHz to 5 GHz, in dB.
 .include bench/fixture.spice
-* 1 fS from every node to ground. Without it ngspice starts each operating point on a singular matrix
-* (nodes inside the extracted rppd chains) and leans on gmin stepping, and once CFF (VR buffer) joined
-* LINE and G, mismatch sample 5 at tt failed every method. With it the start is not singular and
-* gmin stepping completes.
-.option rshunt=1e15
 .param code=7 rs=10k
 VPIX pix 0 dc 0.75 ac 1
 VPIXB pixb 0 dc 0.75 ac 1

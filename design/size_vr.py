@@ -77,15 +77,15 @@ def main():
     print("\nDecoupler: cap_cmim 36 x 36 um = 1.94 pF with one rppd unit (341 Ohm) in series: "
           "R ~ sqrt(L_eq/C) damps the resonance with the FVF's inductive output.")
     # CFF: the servo's null moves with the line, 1.9 to 8.9 mV a volt over the corners (operating points
-    # at 10 kOhm, code 6; design note on the line's last millivolt). CFF moves G by CFF / C(G) a volt.
+    # at 10 kOhm, code 6; design note on the line's last millivolt). CFF hangs on OUT, the follower's copy
+    # of the line (DC gain 0.85 at tt), and moves G by CFF / C(G) a volt of OUT.
     area, edge = 1.5e-15, 0.04e-15  # cap_cmim per um2 and per um of edge at tt
     c_g = area * (44 * 44 + 27 * 27) + edge * 4 * (44 + 27) + 0.25e-12  # CG, CGU and about 0.25 pF of XM1's gate
-    side = 3.6
+    side, a_fol = 3.95, 0.85
     c_ff = area * side * side + edge * 4 * side
     print(f"\nCFF: cap_cmim {side} x {side} um = {c_ff*1e15:.1f} fF on C(G) ~ {c_g*1e12:.2f} pF moves G "
-          f"{c_ff/(c_g+c_ff)*1e3:.1f} mV a volt of the line, between the null's 1.9 and 8.9 "
-          f"(geometric middle {math.sqrt(1.9*8.9):.1f}); a sweep of the settle bench put 20 fF over 35 fF")
-
+          f"{c_ff/(c_g+c_ff)*a_fol*1e3:.1f} mV a volt of the line, between the null's 1.9 and 8.9 "
+          f"(geometric middle {math.sqrt(1.9*8.9):.1f}); a sweep of the settle bench put 20-25 fF from the line over 35 fF")
 
 if __name__ == "__main__":
     main()

@@ -7,7 +7,7 @@
 .subckt albanc LINE OUT IBIAS CODE0 CODE1 CODE2 RST_N VDD VSS
 XBIAS IBIAS NB NBC PB PBC VBY VBX VBX1 PBW VDD VSS albanc_bias  $ cascoded mirrors from IBIAS: every current source's gate line
 XCORE LINE VR Y1 Z2 S0 S1 S2 S0_B S1_B S2_B PB PBW PBC NB VBY VBX VBX1 VDD VSS albanc_core  $ GCM-2: the negative capacitor on LINE (the drawn block)
-XVR VR Y1 Z2 LINE PB NB VDD VSS albanc_vr  $ VR: R1's return, a low-impedance level servoed so that V(Z2) = V(Y1)
+XVR VR Y1 Z2 OUT PB NB VDD VSS albanc_vr  $ VR: R1's return, a low-impedance level servoed so that V(Z2) = V(Y1)
 XFOL LINE OUT NB VDD VSS albanc_follower  $ the column's NMOS source follower into the sampling load
 XCTRL CODE0 CODE1 CODE2 RST_N S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_ctrl  $ kit cells: code and reset to the bank's switch gates
 XCW_PB PB VSS cparasitic c=10f  $ wire: bias line across the core

@@ -17,9 +17,10 @@
 * Y1 moves with the line (VCII #1's sensor carries the current that cancels X1's output conductance),
 * so the null of V(Z2) - V(Y1) moves with it: G must rise 1.9 to 8.9 mV a volt of the line over the
 * corners (operating points at 10 kOhm, code 6), which the loop alone reaches only after tens of
-* microseconds. CFF from LINE moves G with the line and the loop finishes the rest. One capacitor
-* can't match every corner: at 100 kOhm what is left is still a tail (settle_100k, signoff/pending).
-.subckt albanc_vr VR Y1 Z2 LINE PB NB VDD VSS
+* microseconds. CFF moves G with the line and the loop finishes the rest. It is driven from OUT, the
+* follower's copy of the line, so that the line does not carry its 24 fF. One capacitor can't match
+* every corner: at 100 kOhm what is left is still a tail (settle_100k, signoff/pending).
+.subckt albanc_vr VR Y1 Z2 OUT PB NB VDD VSS
 * loop break: level, gate of XM1
 * loop break: fvf, gate of XM2
 
@@ -31,7 +32,7 @@ XMNA  oa  oa  VSS VSS sg13_lv_nmos w=1u    l=16u        $ long L for gds and fli
 XMNB  g   oa  VSS VSS sg13_lv_nmos w=1u    l=16u        $ mirror output at G (0.3 to 0.4 V)
 XCG   g   VSS         cap_cmim     w=44u   l=44u        $ 2.9 pF: with CGU, 4 pF of MIM holds the loop within 10% over corners (design review R16)
 XCGU  VDD g           cap_cmim     w=27u   l=27u        $ 1.1 pF to VDD: the supply ramp puts G near its final 0.27 of VDD
-XCFF  g   LINE        cap_cmim     w=3.6u  l=3.6u       $ 20 fF, bottom plate on LINE: G moves about 4.9 mV a volt of the line (tt), between the null's 1.9 and 8.9; 35 fF over-corrected fast_hot
+XCFF  g   OUT         cap_cmim     w=3.95u l=3.95u      $ 24 fF, bottom plate on OUT: G moves about 4.9 mV a volt of the line (tt), between the null's 1.9 and 8.9; 35 fF from the line over-corrected fast_hot
 
 * ---- Z2 filter ----
 * 1 MOhm into CF, a 160 kHz pole that keeps the canceller's signal on Z2 off G. During the start-up

@@ -74,6 +74,7 @@ XRR1_13 r1_12 r1_13 0 rppd w=1u l=1.055u
 XRR1_14 r1_13 r1_14 0 rppd w=1u l=1.055u
 XRR1_15 r1_14 vr 0 rppd w=1u l=1.055u
 
+* CFF's input on the line itself: this bench has no follower (the IP takes OUT, the follower's copy)
 XVR vr y1 z2 line pb nb vddr 0 albanc_vr
 
 * test current into VR: AC 1 A for Rout and noise; +20 uA from 2 us to 3 us, -20 uA from 4 us to 5 us

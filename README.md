@@ -32,7 +32,7 @@ afresh after a lost reference or a power-down.
 | albanc_vcii | `spice/vcii.spice` | VCII+: a flipped-voltage-follower current sensor at Y copied into X (class A), and an NMOS flipped-voltage-follower buffer from X to Z; currents and buffer sizes are instance parameters |
 | albanc_core | `spice/core.spice` | two VCIIs, C1 (4 pF), R2 (17.6 units), the R1 bank: the drawn block (`layout/core.py`) |
 | albanc_r1bank | `spice/r1bank.spice` | R1 = (15 + n) rppd units, segments 4ΔR, 2ΔR, ΔR shorted by transmission gates |
-| albanc_vr | `spice/vr.spice` | R1's return: a PMOS-input flipped voltage follower, its level servoed so that V(Z2) = V(Y1) of the core and carried along with the line by CFF, 20 fF from LINE |
+| albanc_vr | `spice/vr.spice` | R1's return: a PMOS-input flipped voltage follower, its level servoed so that V(Z2) = V(Y1) of the core and carried along with the line by CFF, 24 fF from OUT |
 | albanc_bias | `spice/bias.spice` | cascoded mirrors from IBIAS (10 µA, its pin at 0.58-0.84 V), RC-filtered gate lines, the Y level, PBW for VCII #1's wide sources |
 | albanc_follower | `spice/follower.spice` | the column's NMOS source follower (100 µA) |
 | albanc_ctrl | `spice/ctrl.spice` | kit standard cells: RST_N low forces code 0 |
@@ -62,7 +62,7 @@ following table.
 | added noise, 1 kHz to 20 MHz, code 4 | ≤ 300 µV at slow_hot | | 402 µV slow_hot | missed |
 | supply current | ≤ 1.2 mA | 0.691 mA | (tt only) | met |
 | settling ratio, 100 mV step, code 6, 10 kΩ, to the line's final level | ≥ 2 | 2.85 | 2.18 slow_hot | met |
-| settling ratio at 100 kΩ, to the line's final level (project row) | ≥ 2 | 0.157 | 0.157 tt | missed |
+| settling ratio at 100 kΩ, to the line's final level (project row) | ≥ 2 | 0.158 | 0.158 tt | missed |
 | line DC gain at 10 kΩ (project row) | ≥ 0.99 | 0.9915 | 0.9913 fast_hot | met |
 | local loops' least phase margin | ≥ 45° | 52.4° | 45.8° fast_cold | met |
 | main loop's gain margin, top code, 100 kΩ | ≥ 1 dB | 3.15 dB | 2.02 dB fast_cold | met |
@@ -82,8 +82,8 @@ over the corners (bench dcgain), so the line's DC gain from the pixel is 0.991-0
 0.919-0.923 at 100 kΩ; the DC shift at 100 kΩ is -14 mV at tt and 15 mV at slow_hot (startup bench).
 The level loop of the VR buffer has its unity gain at 16-30 kHz (loops bench). A line step moves the
 loop's null, because Y1 moves with the line (design review R34), and sends the step's charge through
-R2, which the loop gives back. CFF, 20 fF from the line to the loop's node G, takes most of the first
-at 10 kΩ; at 100 kΩ what is left is a tail of 0.6 to 4.7 mV 5 µs after the edge, which is why a
+R2, which the loop gives back. CFF, 24 fF from OUT (the follower's copy of the line) to the loop's
+node G, takes most of the first at 10 kΩ; at 100 kΩ what is left is a tail of 0.6 to 4.7 mV 5 µs after the edge, which is why a
 100 kΩ line settles slower than the bare line. The settle bench judges each line to its operating
 point at the new pixel level.
 At the worst crossing for peaking (ss, 1.32 V, -20 C, rppd bcs, MIM wcs) top code at 10 kΩ peaks

@@ -38,42 +38,57 @@ needs.
 | fast_hot | 0.153 | 0.193 | 1.9 |
 | fast_cold | 0.169 | 0.209 | 2.1 |
 
-**Fix.** CFF, 20 fF of MIM from LINE to G in the VR buffer, moves G with the line: about 4.9 mV a
-volt at tt (the copy of the bench), between the 1.9 and 8.9 mV a volt that the null needs over the
-corners. The loop finishes the rest. A sweep with an ideal capacitor on copies of the bench (step up
-only, 3 µs, judged to the operating point) gave the ratios in the following table.
+**Fix.** CFF, a MIM in the VR buffer from OUT (the follower's copy of the line, DC gain 0.85 at tt)
+to G, moves G with the line: about 4.9 mV a volt of the line at tt (the copy of the bench), between
+the 1.9 and 8.9 mV a volt that the null needs over the corners. The loop finishes the rest. A sweep
+with an ideal capacitor on copies of the bench (step up only, 3 µs, judged to the operating point)
+gave the ratios in the following table.
 
 | capacitor | tt | slow_cold | slow_hot | fast_hot | fast_cold |
 |---|---|---|---|---|---|
 | none | 2.51 | 2.58 | 1.53 | 2.86 | 3.13 |
-| 20 fF | 2.86 | 2.84 | 2.24 | 2.55 | 3.21 |
-| 25 fF | 2.93 | not run | 2.31 | 2.45 | 3.24 |
-| 35 fF | 3.10 | 2.98 | 2.41 | 0.07 | 2.34 |
+| 20 fF from LINE | 2.86 | 2.84 | 2.24 | 2.55 | 3.21 |
+| 25 fF from LINE | 2.93 | not run | 2.31 | 2.45 | 3.24 |
+| 35 fF from LINE | 3.10 | 2.98 | 2.41 | 0.07 | 2.34 |
+| 20 fF from OUT | 2.80 | not run | 2.20 | 2.66 | 3.21 |
+| 24 fF from OUT | 2.86 | not run | 2.25 | 2.62 | 3.24 |
 
 At 35 fF fast_hot is over-corrected: its line stays about 1 mV under its final level for
-microseconds. 20 fF was taken: 25 fF reads a little more at slow_hot, but a larger capacitor
-over-corrects the fast corners further, which costs at 100 kΩ and at code 0 (below). With CFF a
-cap_cmim of 3.6 µm by 3.6 µm, the settle bench gives the figures in the following table (`signoff
-sim signoff/albanc.toml settle`, extracted core, 2026-12-25).
+microseconds. A larger capacitor over-corrects the fast corners further, which costs at 100 kΩ and
+at code 0 (below), so CFF stays near the smallest value that holds slow_hot.
+
+**A first cut on the line.** CFF first hung on LINE itself (20 fF, 3.6 µm by 3.6 µm). The settle row
+held (2.18 to 3.17), but the line carried CFF's own 20 fF, so every code cancelled about 20 fF less:
+the cancel row read 2.417 pF at tt against 2.435 pF before, the model's code-4 row 2.382 pF against
+its floor of 2.38, and the codes row's worst error rose from 13.7 to 14.2% (clean-clone CI run of
+that commit). From OUT the line does not see it: cancel 2.437 pF, the model's code 4 2.402 pF, codes
+13.6% (`signoff sim` cancel, model and codes at tt). The first cut's lower peaking came from the
+same lost cancellation: top code at 10 kΩ read 1.04 dB at fast_cold, and from OUT it reads 1.16 dB
+against 1.18 dB before CFF. On the first cut the peak bench also lost mismatch sample 5 at tt, whose
+operating point failed every method of ngspice; from OUT all 30 samples converge as before.
+
+With CFF a cap_cmim of 3.95 µm by 3.95 µm (24 fF) from OUT, the settle bench gives the figures in
+the following table (`signoff sim signoff/albanc.toml settle`, extracted core, 2026-12-25).
 
 | corner | function_settle | tail at 10 kΩ, mV | settle_100k | tail at 100 kΩ, mV |
 |---|---|---|---|---|
-| tt | 2.85 | 0.50 | 0.157 | 3.62 |
-| slow_cold | 2.85 | 0.14 | 0.160 | 2.13 |
-| slow_hot | 2.18 | 0.16 | 0.507 | 0.64 |
-| fast_hot | 2.57 | 0.60 | 0.165 | 3.46 |
-| fast_cold | 3.17 | 0.63 | 0.165 | 4.73 |
+| tt | 2.85 | 0.51 | 0.158 | 3.60 |
+| slow_cold | 2.87 | 0.16 | 0.158 | 2.22 |
+| slow_hot | 2.18 | 0.16 | 0.504 | 0.65 |
+| fast_hot | 2.64 | 0.57 | 0.170 | 3.22 |
+| fast_cold | 3.19 | 0.63 | 0.165 | 4.70 |
 
 **What is left.** One capacitor can't follow Y1's move, which varies fourfold over the corners,
 mostly with the supply (MP1's VDS at 1.08 V). At 10 kΩ what is left stays inside the band. At 100 kΩ
 it is ten times larger: settle_100k is worse at four corners and better at slow_hot, and its worst
-corner moves from 0.130 (slow_hot) to 0.157 (tt). It stays pending. The plan's levers for it are not
-built: Y1 held at MN1 (the tracked current kept off MN1, or MN1's gm several times higher), then a
-charge-matched capacitor into the servo's Y1 input. MN1 carries all of MP1's 40 µA, and MP1's change
-is what cancels X1's conductance, so that current has to reach MN2 by a path of its own.
+corner moves from 0.130 (slow_hot) to 0.158 (tt and slow_cold). It stays pending. The plan's levers
+for it are not built: Y1 held at MN1 (the tracked current kept off MN1, or MN1's gm several times
+higher), then a charge-matched capacitor into the servo's Y1 input. MN1 carries all of MP1's 40 µA,
+and MP1's change is what cancels X1's conductance, so that current has to reach MN2 by a path of its
+own.
 
 Codes 0 and 7 were run on copies of the bench (10 kΩ, both steps, 3 µs, judged to the operating
-point). Code 7 gave 2.15 to 3.19 at slow_hot, fast_hot and fast_cold. Code 0 gave 2.28 at slow_hot,
-2.37 at fast_cold, 1.62 at fast_hot and 2.12 at tt (step up only). At fast_hot code 0 reads 1.84
+point, CFF from OUT). Code 7 gave 2.16 to 3.27 at slow_hot, fast_hot and fast_cold. Code 0 gave 2.14
+at tt, 2.31 at slow_hot, 2.42 at fast_cold and 1.66 at fast_hot. At fast_hot code 0 reads 1.84
 without CFF (step up only), also under 2: code 0 cancels least, and the slow part is its own
 response in the first 100 ns.
