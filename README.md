@@ -49,37 +49,37 @@ following table.
 
 | row | limit | tt | worst corner | state |
 |---|---|---|---|---|
-| line bandwidth at code 6 over the bare line | ≥ 2.5 | 3.81 | 2.67 fast_hot | met |
-| the same on the extracted core alone (signoff/core.toml, core_bw) | ≥ 2.5 | 3.81 | 2.67 fast_hot | met: SIGNOFF PASS, DRC clean, LVS match, 17,850 µm² |
-| peaking, top code, 10 kΩ | ≤ 1 dB | 0.08 dB | 1.18 dB fast_cold | missed |
-| peaking, top code, 100 kΩ | ≤ 1 dB | 0.13 dB | 0.41 dB slow_hot | met |
-| peaking, mid code, 2 kΩ | ≤ 1 dB | 1.03 dB | 2.08 dB fast_cold | missed |
-| peaking, 30 mismatch samples at tt | ≤ 1 dB | top 10k 0.43, top 100k 0.27, mid 2k 1.52 dB (worst samples) | | mid 2k missed |
-| cancelled capacitance, code 4, 1 MHz | 2.38 to 3.22 pF | 2.435 pF | (tt only) | met |
+| line bandwidth at code 6 over the bare line | ≥ 2.5 | 3.81 | 2.66 fast_hot | met |
+| the same on the extracted core alone (signoff/core.toml, core_bw) | ≥ 2.5 | 3.81 | 2.66 fast_hot | met: SIGNOFF PASS, DRC clean, LVS match, 17,850 µm² |
+| peaking, top code, 10 kΩ | ≤ 1 dB | 0.03 dB | 1.16 dB fast_cold | missed |
+| peaking, top code, 100 kΩ | ≤ 1 dB | 0 dB | 0.01 dB slow_hot | met |
+| peaking, mid code, 2 kΩ | ≤ 1 dB | 1.03 dB | 2.07 dB fast_cold | missed |
+| peaking, 30 mismatch samples at tt | ≤ 1 dB | top 10k 0.39, top 100k 0, mid 2k 1.52 dB (worst samples) | | mid 2k missed |
+| cancelled capacitance, code 4, 1 MHz | 2.38 to 3.22 pF | 2.437 pF | (tt only) | met |
 | every code within 15% | ≤ 15% | 13.6% | (tt only) | met |
 | code steps (project rows) | 0.10 to 0.18 pF | 0.123 to 0.128 pF | (tt only) | met |
-| THD, 160 mVpp at 1 MHz, code 4 | ≤ -40 dB | -73.8 dB | -52.1 dB fast_hot | met |
-| added noise, 1 kHz to 20 MHz, code 4 | ≤ 300 µV at slow_hot | | 402 µV slow_hot | missed |
+| THD, 160 mVpp at 1 MHz, code 4 | ≤ -40 dB | -71.0 dB | -52.0 dB fast_hot | met |
+| added noise, 1 kHz to 20 MHz, code 4 | ≤ 300 µV at slow_hot | | 401 µV slow_hot | missed |
 | supply current | ≤ 1.2 mA | 0.691 mA | (tt only) | met |
 | settling ratio, 100 mV step, code 6, 10 kΩ, to the line's final level | ≥ 2 | 2.85 | 2.18 slow_hot | met |
 | settling ratio at 100 kΩ, to the line's final level (project row) | ≥ 2 | 0.158 | 0.158 tt | missed |
 | line DC gain at 10 kΩ (project row) | ≥ 0.99 | 0.9915 | 0.9913 fast_hot | met |
-| local loops' least phase margin | ≥ 45° | 52.4° | 45.8° fast_cold | met |
+| local loops' least phase margin | ≥ 45° | 52.3° | 45.8° fast_cold | met |
 | main loop's gain margin, top code, 100 kΩ | ≥ 1 dB | 3.15 dB | 2.02 dB fast_cold | met |
-| start-up (worst of 10 kΩ and 100 kΩ, RST_N high and released at 6 µs) | ≤ 20 µs | 10.2 µs | 16.0 µs slow_cold | met |
-| start-up after 10 µs off, supply and IBIAS or IBIAS alone (project row, restart bench) | ≤ 20 µs | 13.6 µs | 18.3 µs slow_cold | met |
+| start-up (worst of 10 kΩ and 100 kΩ, RST_N high and released at 6 µs) | ≤ 20 µs | 10.3 µs | 16.2 µs slow_cold | met |
+| start-up after 10 µs off, supply and IBIAS or IBIAS alone (project row, restart bench) | ≤ 20 µs | 13.8 µs | 18.5 µs slow_cold | met |
 | saturation margin (project row, sat bench) | ≥ 0 mV | 49.0 mV | 5.0 mV slow_hot | met |
 | DC current out of X1 at 100 kΩ (project row) | within ±0.5 µA | -0.14 µA | 0.15 µA slow_hot | met |
-| the same over 30 mismatch samples at tt (project row) | within ±1.5 µA | -1.42 to +1.31 µA | | met |
-| stretch: bandwidth ratio at code 7 | ≥ 4 | 4.15 | (tt only) | met |
-| model against transistors: Cn at 1 MHz, worst of eight codes | ≤ 10% | 1.84% | 2.51% fast_hot | met (model, VCIIs fitted in the extracted core) |
-| the model's Cn at code 4 (project row, the code law) | 2.38 to 3.22 pF | 2.400 pF | (tt only) | met (model) |
+| the same over 30 mismatch samples at tt (project row) | within ±1.5 µA | -1.425 to +1.31 µA | | met |
+| stretch: bandwidth ratio at code 7 | ≥ 4 | 4.16 | (tt only) | met |
+| model against transistors: Cn at 1 MHz, worst of eight codes | ≤ 10% | 1.85% | 2.54% fast_hot | met (model, VCIIs fitted in the extracted core) |
+| the model's Cn at code 4 (project row, the code law) | 2.38 to 3.22 pF | 2.402 pF | (tt only) | met (model) |
 | logic bench failures and unknown outputs under reset | 0, 0 | 0, 0 | (no corner) | met (RTL in Icarus, kit cells in ngspice at tt) |
 | logic through the stock flow: setup, hold slack, violations | ≥ 0, ≥ 0, 0 | 4.99 ns, 0.417 ns, 0 | slow and fast Liberty, 5% derate | met (routed) |
 
-At DC the canceller loads the line with X1's output resistance alone (C1 blocks DC): 1.14-1.23 MOhm
+At DC the canceller loads the line with X1's output resistance alone (C1 blocks DC): 1.14-1.22 MOhm
 over the corners (bench dcgain), so the line's DC gain from the pixel is 0.991-0.992 at 10 kΩ and
-0.919-0.923 at 100 kΩ; the DC shift at 100 kΩ is -14 mV at tt and 15 mV at slow_hot (startup bench).
+0.920-0.922 at 100 kΩ; the DC shift at 100 kΩ is -14 mV at tt and 15 mV at slow_hot (startup bench).
 The level loop of the VR buffer has its unity gain at 16-30 kHz (loops bench). A line step moves the
 loop's null, because Y1 moves with the line (design review R34), and sends the step's charge through
 R2, which the loop gives back. CFF, 24 fF from OUT (the follower's copy of the line) to the loop's
@@ -87,7 +87,8 @@ node G, takes most of the first at 10 kΩ; at 100 kΩ what is left is a tail of 
 100 kΩ line settles slower than the bare line. The settle bench judges each line to its operating
 point at the new pixel level.
 At the worst crossing for peaking (ss, 1.32 V, -20 C, rppd bcs, MIM wcs) top code at 10 kΩ peaks
-1.87 dB and mid code at 2 kΩ 2.57 dB (peak bench, extracted, listed in `signoff/pending`).
+1.83 dB and mid code at 2 kΩ 2.55 dB (`signoff sim` of the peak bench on a configuration that adds
+the crossing as a corner, extracted, 2026-12-25; not part of the CI run; listed in `signoff/pending`).
 
 The datasheet, `docs/datasheet.md` (`make datasheet`), was generated on the second cut and has not
 been regenerated for this one; it has the pins, the operating range, every row
