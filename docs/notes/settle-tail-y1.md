@@ -60,7 +60,7 @@ at code 0 (below), so CFF stays near the smallest value that holds slow_hot.
 **A first cut on the line.** CFF first hung on LINE itself (20 fF, 3.6 µm by 3.6 µm). The settle row
 held (2.18 to 3.17), but the line carried CFF's own 20 fF, so every code cancelled about 20 fF less:
 the cancel row read 2.417 pF at tt against 2.435 pF before, the model's code-4 row 2.382 pF against
-its floor of 2.38, and the codes row's worst error rose from 13.7 to 14.2% (clean-clone CI run of
+its floor of 2.38, and the codes row's worst error rose from 13.6 to 14.2% (clean-clone CI run of
 that commit). From OUT the line does not see it: cancel 2.437 pF, the model's code 4 2.402 pF, codes
 13.6% (`signoff sim` cancel, model and codes at tt). The first cut's lower peaking came from the
 same lost cancellation: top code at 10 kΩ read 1.04 dB at fast_cold, and from OUT it reads 1.16 dB
