@@ -5,7 +5,11 @@ Each loop is named in its block's SPICE by a comment `* loop break: NAME, PIN of
 loop and each instance of that block, this script copies the netlist that sign-off gives
 ($SIGNOFF_NETLIST), breaks the loop at that pin in the copy only, with a 0 V probe source and a
 current source (Tian's double injection), and runs two .ac sweeps in the whole bench (fixture,
-line, follower, load) at top code 7 with a 100 kOhm source. The product netlist is never changed.
+line, follower, load) under each of the real loads that the specification's rows name: every code 0-7
+with a 10 kOhm source (RST_N low forces code 0; codes 0, 2, 4 and 6 close the R1 bank's dR switch at
+VR) and top code 7 with a 100 kOhm source. The main loop is judged at top code with 100 kOhm only, as
+its row says. One deck a loop runs the loads one after another (alterparam). The product netlist is
+never changed.
 
 Return ratio, for a break at a high-impedance pin (a gate or a capacitor plate), with the probe
 v(b) - v(a) = Vt (b: the broken pin's side, a: the driving node) and a current It injected into b:
@@ -32,8 +36,10 @@ pieces are broken together, behind one probe. Their total size must be the schem
 W times m, within 1%; MIM: area), or the break is refused. CoreMap below does this, for sat.py and
 noise.py too. The VR buffer's loops stay in its schematic.
 
-Prints pm_<instance>_<loop>_deg, pm_min_deg, vr_level_ugf_khz, main_gm_db and main_t_max.
-Exits non-zero when a simulation fails or a loop can't be found or measured.
+Prints, for each local loop, pm_<instance>_<loop>_c<code>_<source>_deg under each load and
+pm_<instance>_<loop>_deg, its least over them; pm_10k_min_deg, the least local margin over the codes at
+10 kOhm; pm_min_deg, the least over every loop and load; vr_level_ugf_khz (top code, 100 kOhm), main_gm_db
+and main_t_max. Exits non-zero when a simulation fails or a loop can't be found or measured.
 """
 
 import math
@@ -58,6 +64,11 @@ PARENTS = {"albanc_vcii": "albanc_core", "albanc_vr": "albanc", "albanc_core": "
 # The .ac sweep's start, 10 Hz unless the loop is named here (subcircuit, loop name): the VR's level loop.
 LEVEL = ("albanc_vr", "level")
 START_HZ = {LEVEL: 1.0}
+# The loads (code, source): every code at 10 kOhm, then top code at 100 kOhm, where the main loop's row
+# and the level loop's unity-gain frequency are read.
+LOADS = [(code, "10k") for code in range(8)] + [(7, "100k")]
+TOP = (7, "100k")
+OHMS = {"10k": 10e3, "100k": 100e3}
 
 
 def fail(message):
@@ -454,44 +465,60 @@ def main():
                 label = f"{instance.replace('xcore.', '').replace('xcore', 'core')}_{loop}".lower()
                 probe = ".".join(["xdut", *owner_path.split(".")])
                 deck = folder / f"loop_{label}.sp"
+                loads = [TOP] if name == "albanc_core" else LOADS
+                start = START_HZ.get((name, loop), 10.0)
+                runs = []
+                for code, rs in loads:
+                    tag = f"c{code}_{rs}"
+                    runs += [f"alterparam code={code}", f"alterparam rs={OHMS[rs]:g}"]
+                    for tian, kind in ((0, "v"), (1, "i")):
+                        runs += [f"alterparam tian={tian}", "reset", f"ac dec 40 {start:g} 1e10",
+                                 f"wrdata {folder}/loop_{label}_{tag}_{kind}.txt v({probe}.{node}_t) i(v.{probe}.vtian)"]
                 deck.write_text("\n".join([
                     f"* loops: {label}, broken at {['drain', 'gate', 'source', 'body'][pin] if device.lower().startswith('xm') else 'pin ' + str(pin)} of {what}",
                     f'.include "{header}"', f'.include "{netlist_file}"', levels, *parts,
                     fixture.replace(" albanc\n", " albanc_t\n"),
                     ".param code=7 rs=100k tian=0",
                     "VPIX pix 0 dc 0.75", "VPIXB pixb 0 dc 0.75",
-                    ".control", "set num_threads=1",
-                    "alterparam tian=0", "reset", f"ac dec 40 {START_HZ.get((name, loop), 10.0):g} 1e10",
-                    f"wrdata {folder}/loop_{label}_v.txt v({probe}.{node}_t) i(v.{probe}.vtian)",
-                    "alterparam tian=1", "reset", f"ac dec 40 {START_HZ.get((name, loop), 10.0):g} 1e10",
-                    f"wrdata {folder}/loop_{label}_i.txt v({probe}.{node}_t) i(v.{probe}.vtian)",
-                    ".endc", ".end", ""]))
+                    ".control", "set num_threads=1", *runs, ".endc", ".end", ""]))
                 print(f"loops: {label} broken at {what}")
-                done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
+                done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=3600)
                 (folder / f"loop_{label}.log").write_text(done.stdout + done.stderr)
                 if done.returncode or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", done.stdout + done.stderr):
                     fail(f"ngspice failed on loop {label}; see {folder}/loop_{label}.log")
-                freq, vb1, i1 = read_runs(folder / f"loop_{label}_v.txt")
-                _, vb2, i2 = read_runs(folder / f"loop_{label}_i.txt")
-                t = 1 / (1 + vb1 + (-i2)) - 1
-                if not np.all(np.isfinite(t)):
-                    fail(f"loop {label}: the return ratio is not finite")
-                if name == "albanc_core":
-                    main_gm = margins(freq, t, positive=True)
-                    main_max = float(np.max(np.abs(t)))
-                    if main_gm is None:  # the phase never crosses 180 degrees: the margin is set by |T|'s peak
-                        main_gm = -20 * math.log10(main_max)
-                    print(f"main_t_max = {main_max:.4f}")
-                else:
-                    results[label] = margins(freq, t, positive=False)
-                    print(f"pm_{label}_deg = {results[label]:.2f}")
-                if (name, loop) == LEVEL:
-                    level_ugf = unity_gain(freq, t)
+                for code, rs in loads:
+                    tag = f"c{code}_{rs}"
+                    freq, vb1, i1 = read_runs(folder / f"loop_{label}_{tag}_v.txt")
+                    _, vb2, i2 = read_runs(folder / f"loop_{label}_{tag}_i.txt")
+                    t = 1 / (1 + vb1 + (-i2)) - 1
+                    if not np.all(np.isfinite(t)):
+                        fail(f"loop {label} ({tag}): the return ratio is not finite")
+                    if name == "albanc_core":
+                        main_gm = margins(freq, t, positive=True)
+                        main_max = float(np.max(np.abs(t)))
+                        if main_gm is None:  # the phase never crosses 180 degrees: the margin is set by |T|'s peak
+                            main_gm = -20 * math.log10(main_max)
+                        print(f"main_t_max = {main_max:.4f}")
+                        continue
+                    results[(label, code, rs)] = margins(freq, t, positive=False)
+                    print(f"pm_{label}_{tag}_deg = {results[(label, code, rs)]:.2f}")
+                    if (name, loop) == LEVEL and (code, rs) == TOP:
+                        level_ugf = unity_gain(freq, t)
+                if name != "albanc_core":
+                    least = min((v, k) for k, v in results.items() if k[0] == label)
+                    print(f"pm_{label}_deg = {least[0]:.2f}")
+                    print(f"loops: {label} has its least margin at code {least[1][1]} with {least[1][2]}Ohm")
     if not results or main_gm is None:
         fail("no loop was measured")
     if level_ugf is None:
         fail(f"no '* loop break: {LEVEL[1]}, ...' in .subckt {LEVEL[0]}: the VR's level loop was not measured")
-    print(f"pm_min_deg = {min(results.values()):.2f}")
+    at_10k = [v for (label, code, rs), v in results.items() if rs == "10k"]
+    if len(at_10k) != 8 * len({k[0] for k in results}):
+        fail("not every code was measured at 10 kOhm")
+    least = min((v, k) for k, v in results.items())
+    print(f"pm_10k_min_deg = {min(at_10k):.2f}")
+    print(f"pm_min_deg = {least[0]:.2f}")
+    print(f"loops: the least margin is {least[1][0]}'s at code {least[1][1]} with {least[1][2]}Ohm")
     print(f"vr_level_ugf_khz = {level_ugf / 1e3:.4g}")
     print(f"main_gm_db = {main_gm:.3f}")
 

@@ -74,8 +74,15 @@ def main():
           f"{gmo/(2*math.pi*cg)/1e3:.0f} kHz")
     i_n = math.sqrt(KT4 * (2 * 0.6 * gmo + 2 * 0.8 * g["XMNA/B"]))
     print(f"     OTA noise at G at 1 MHz ~ i_n/(w*CG) = {i_n/(2*math.pi*1e6*cg)*1e9:.1f} nV/rtHz")
-    print("\nDecoupler: cap_cmim 36 x 36 um = 1.94 pF with one rppd unit (341 Ohm) in series: "
-          "R ~ sqrt(L_eq/C) damps the resonance with the FVF's inductive output.")
+    # The R1 bank's closed dR switch (codes 0, 2, 4, 6) puts its N3 side on VR undamped; at 36 x 36 um
+    # the FVF kept 40.7 degrees at code 0, fast_hot (loops bench), so the zero of RD*CD is set under its
+    # unity gain with that load (about 190 MHz).
+    area = 1.5e-15
+    side, r_d = 45.0, 341.0
+    c_d = area * side * side
+    print(f"\nDecoupler: cap_cmim {side:g} x {side:g} um = {c_d*1e12:.2f} pF with one rppd unit ({r_d:.0f} Ohm) in series: "
+          f"R ~ sqrt(L_eq/C) damps the resonance with the FVF's inductive output; the zero of RD*CD at "
+          f"{1/(2*math.pi*r_d*c_d)/1e6:.0f} MHz lies under the FVF's unity gain with the bank's switches closed")
     # CFF: the servo's null moves with the line, 1.9 to 8.9 mV a volt over the corners (operating points
     # at 10 kOhm, code 6; design note on the line's last millivolt). CFF hangs on OUT, the follower's copy
     # of the line (DC gain 0.85 at tt), and moves G by CFF / C(G) a volt of OUT.

@@ -19,9 +19,9 @@ switches. A row wider than ROW_MAX_W wraps; a matched cluster then wraps as piec
 common-centroid (pieces of a pair hold both devices' units evenly, and pieces with an odd count of
 each are mirrored row by row); a series stack is never cut. A MOS finger wider than FINGER_W_MAX is
 folded into an even number of fingers (reported). Each VCII's bypass MIM (CS, B to G) sits on
-Metal5 and TopMetal1 over its own sensor NMOS rows, where B and G are; R2's lead (XCL, Y1 to Z2)
-sits the same way over the R1 and R2 strings, where R2's ends are. Every port of the .subckt line
-but the side ports (SIDE_PORTS: LINE) comes out as a Metal4 trunk to the bottom edge, labelled
+Metal5 and TopMetal1 over its own sensor NMOS rows, where B and G are; R2's lead (XCL, from
+R2's tap Y1L, one unit from Y1, to Z2) sits the same way over the R1 and R2 strings, where R2's
+ends are. Every port of the .subckt line but the side ports (SIDE_PORTS: LINE) comes out as a Metal4 trunk to the bottom edge, labelled
 there on Metal4 in the top cell; a side port leaves on its Metal3 track at the nearer side edge,
 labelled there on Metal3.
 
@@ -38,7 +38,7 @@ Wiring, the same everywhere:
 - C1 sits on Metal5 (bottom plate, Z1) and TopMetal1 (top plate, Y2C), reached by Via4 and
   TopVia1 tabs at its lower edge, above the trunks of Z1 and Y2C;
 - a MIM over the rows (MIM_ROWS) lands its bottom plate (G, Z2) by a Via4 on that net's trunk,
-  which runs under the plate; its top plate (B, Y1) reaches out by a TopMetal1 tab to a Metal5
+  which runs under the plate; its top plate (B, Y1L) reaches out by a TopMetal1 tab to a Metal5
   island beside the plate, on its own trunk. No other Via4 stands under a plate (checked). A
   bypass plate may cover any other trunk; the lead's nets are quiet, so no other trunk runs
   under its plate (kept out when the trunks are placed, checked on the drawing);
@@ -124,7 +124,7 @@ CS_VIA_IN = 1.0                           # a bypass MIM's bottom-plate Via4 ins
 CS_ISLAND_GAP = 0.6                       # the plate's Metal5 to its top-plate island (Metal5 space 0.21)
 CS_TRUNKS_APART = snap(CS_VIA_IN + CS_ISLAND_GAP + ISLAND_W / 2)  # G's trunk to B's (2.0)
 # MIMs over the rows, by name, and the group of their owner's rows that each sits over: each VCII's
-# bypass (XCS, B to G) over its sensor NMOS, which holds B and G; R2's lead (XCL, Y1 to Z2) over the
+# bypass (XCS, B to G) over its sensor NMOS, which holds B and G; R2's lead (XCL, Y1L to Z2) over the
 # R1 and R2 strings, at R2's ends. The core's one other MIM is C1, above the rows.
 MIM_ROWS = {"XCS": "sensor_n", "XCL": "strings"}
 TOPVIA_Y = 1.10                           # TopVia1 centre above the tabs' lower end
@@ -175,8 +175,8 @@ ROWS = [
 ]
 # The signal path's nodes (core.spice): the VCIIs' Y and Z, X2 and C1's top plate. Their tracks and
 # trunks keep an empty pitch on either side: X2's wire is the bank's tau1 (Cx2 <= 30 fF, wires
-# 5-7 fF in the schematic's estimate), Y2, Y2C and Z1 load C1's path, Y1 and Z2 R2's ends.
-QUIET = {"X2", "Y2", "Y2C", "Z1", "Z2", "Y1"}
+# 5-7 fF in the schematic's estimate), Y2, Y2C and Z1 load C1's path, Y1 and Z2 R2's ends, Y1L its lead.
+QUIET = {"X2", "Y2", "Y2C", "Z1", "Z2", "Y1", "Y1L"}
 # Ports that leave at the side, on a Metal3 track in the channel under the lowest row that they
 # reach, instead of on a trunk down to the bottom edge: the line (X1) sits in VCII #1's rows at the
 # top, and a trunk down the whole core put 100 fF of wire on it (25 fF of it beside PB's trunk),

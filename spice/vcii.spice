@@ -53,7 +53,7 @@ XMNK3 nk2 NB nk3 VSS sg13_lv_nmos w=2u l=2u  $ third of five
 XMNK4 nk3 NB nk4 VSS sg13_lv_nmos w=2u l=2u  $ fourth of five
 XMNK5 nk4 NB VSS VSS sg13_lv_nmos w=2u l=2u  $ fifth of five, source on VSS
 XRS B G VSS rppd w=0.5u l=76u  $ level shift: 2 uA through 40 kOhm puts G 0.08 V under B: MN1 keeps its VDS,sat at fast_hot while MP1C keeps its own at slow_hot
-XCS B G cap_cmim w={wcs} l={wcs}  $ bypass of the level shift (wcs: 0.3 pF for 4 units, 0.6 pF for 8, a few times MN2's and MN3's gates): G follows B at the sensor loop's frequencies
+XCS B G cap_cmim w={wcs} l={wcs}  $ bypass of the level shift (wcs: 0.94 pF for VCII #1's 4 units, 0.6 pF for VCII #2's 8, several times MN2's and MN3's gates): G follows B at the sensor loop's frequencies
 XMN3 XC G VSS VSS sg13_lv_nmos w={wsh} l={lsh} m={ny}  $ a copy of MN2 on G: beta = 1 nominal and X's bias
 XMN3C X VBX XC VSS sg13_lv_nmos w={wcx} l={lcx} m={ny}  $ X's cascode on VBX, the Y level through a reference unit of its own size: holds MN3's drain at Y's level; VCII #1 takes 5 um / 2 um on a 4 um / 2 um reference (VBX1) for its gain (XC moves 1/37 of X against 1/25 at 8 um / 0.5 um); 25% wider than its reference because its VDS is about its reference's and MN1's DIBL differs (X1's offset -0.2 to -0.5 uA at equal widths)
 XMP3 X PBX VDD VDD sg13_lv_pmos w={wpx} l=2u m={ny}  $ PMOS units on PBX: X's class-A bias, equal to the sensor's (MP1); long L for noise and Rx; wpx sets VDS,sat: VCII #1's X swings with the line (0.67-0.83 V at 160 mVpp)

@@ -95,6 +95,9 @@ XMRF  NB  VDD nbf VSS sg13_lv_nmos w=0.5u  l=16u        $ triode, 97 to 421 kOhm
 XMCF  VSS nbf VSS VSS sg13_lv_nmos w=10u   l=10u   m=4  $ 4.3 to 4.6 pF at NB's level
 
 * ---- decoupler ----
-XCD   VR  cd  cap_cmim     w=36u   l=36u                $ 1.94 pF: takes over from the FVF above 100 MHz
+* Codes 0, 2, 4 and 6 close the R1 bank's dR switch, whose N3 side (its junctions and wiring, and
+* the 2dR switch's through N3 when that is closed too) then sits on VR undamped. CD is sized for
+* that load: at 1.94 pF the FVF kept 40.7 degrees at code 0, fast_hot (loops bench).
+XCD   VR  cd  cap_cmim     w=45u   l=45u                $ 3.0 pF: RD*CD's zero at 150 MHz, under the FVF's unity gain with the switches closed: 49 degrees or more at every code and corner
 XRD   cd  VSS VSS          rppd    w=1u    l=1.055u     $ 341 Ohm damps CD against the FVF's inductive output
 .ends albanc_vr

@@ -11,6 +11,7 @@ Albanc VCII block bench (blk_vcii): one albanc_vcii under the core's loads, at t
 *     Rz from a test current into Z.
 * The forced levels differ from the core's own (its VR servo sets X2): the in-core figures are the
 *     reference (first-cut study, section 3).
+.include spice/vcii.spice
 .include spice/core.spice
 .param vx=0.75
 VDD vdd 0 {vdd}
@@ -26,19 +27,20 @@ RZ1 z1s z1 100
 XC1A y_a z1 cap_cmim w=51.6u l=51.6u
 IYA 0 y_a dc 0 ac 1
 XA y_a x_a z_a pb pb pbc nb vby vbx vdd 0 albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u wcs=20u wpc=8u
-XR1A x_a xr 0 albanc_r2
-XR1B xr xr2 0 albanc_r2
+* albanc_r2's port T, the lead's tap in the core, is left open on this bench (xrt1, xrt2, ylt, ylt2)
+XR1A x_a xr xrt1 0 albanc_r2
+XR1B xr xr2 xrt2 0 albanc_r2
 XR1C xr2 vr 0 rppd w=1u l=1.055u
 VVR vr 0 dc 0.66 ac 0
-XR2A z_a yl 0 albanc_r2
+XR2A z_a yl ylt 0 albanc_r2
 VYL yl 0 dc 0.26
 
 * -- XB: alpha, Cx, Rx, Rz with X driven as the line --
 VXB x_b 0 dc {vx} ac 1
-XB y_b x_b z_b pbb pbwb z_b nbb vbyb vbx1b vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u wpc=12u
+XB y_b x_b z_b pbb pbwb z_b nbb vbyb vbx1b vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=25u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u wpc=12u
 XC1B yc z_b cap_cmim w=51.6u l=51.6u
 VYC yc 0 dc 0.26
-XR2B y_b yl2 0 albanc_r2
+XR2B y_b yl2 ylt2 0 albanc_r2
 VYL2 yl2 0 dc 0.26
 IZB 0 z_b dc 0 ac 0
 

@@ -37,7 +37,7 @@ Vpix pix 0 0.75
 Rs pix line 10k
 Cline line 0 4p
 
-XV1 y1 line z1 pb pbw z1 nb vby vbx1 vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=14u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u wpc=12u
+XV1 y1 line z1 pb pbw z1 nb vby vbx1 vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=25u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u wpc=12u
 XV2 y2 x2 z2 pb pb pbc nb vby vbx vdd 0 albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u wcs=20u wpc=8u
 XC1 y2 z1 cap_cmim w=51.6u l=51.6u
 * R2: 15 units, Z2 to Y1, through a 0 V source that reads its current

@@ -2,7 +2,7 @@
 
 One row for each finding of *Albanc design review of the plan* (R1 to R12) and of its review of the
 first cut (R13 to R20), of its review of the second cut (R21 to R28), of the third cut's plan (P1 to
-P5) and R29 and R34 of its review of the third cut. "Test" names the bench or
+P5) and R29, R31 and R34 of its review of the third cut. "Test" names the bench or
 run that shows the finding; "State" says what that run showed. Figures are from
 `signoff run signoff/albanc.toml` on 2026-12-24 and from `signoff sim` of the block benches at tt, on
 the schematic (kit models, estimated wire loads), unless a row says otherwise. The second review's
@@ -10,12 +10,12 @@ cases are in *Albanc: cases from the second review of the plan* (doc folder).
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| R1 | C1 loads two low-impedance ports | `loops` with C1, R2, bank and line in place; `peak` at slow_hot, code 7; VCII bench (loaded Ry, Rz); delay bench; the model's fitted poles | tested, partly met. Local loops ≥ 47.8° at every corner (Y2's sensor needed 100 Ω of damping at C1, design note on the sensor loop). Peaking at slow_hot, code 7, 10 kΩ: 0.77 dB. Loaded Ry 162 Ω at 1 MHz and 362 Ω at 100 MHz, Rz 141/174 Ω at tt (target 75 Ω: missed). Canceller delay 2.2 ns at tt, code 7, against 0.9 ns (delay bench). Model poles (model bench, extracted core): beta's 315-414 MHz over the corners, alpha's above 5 GHz; Ry1 and Rz2 at 1 MHz 76-129 and 99-165 Ohm |
+| R1 | C1 loads two low-impedance ports | `loops` with C1, R2, bank and line in place; `peak` at slow_hot, code 7; VCII bench (loaded Ry, Rz); delay bench; the model's fitted poles | tested, partly met. Local loops ≥ 47.3° at every corner, code and named source (loops bench, extracted core, 2026-12-25; Y2's sensor needed 100 Ω of damping at C1, design note on the sensor loop). Peaking at slow_hot, code 7, 10 kΩ: 0.77 dB. Loaded Ry 162 Ω at 1 MHz and 362 Ω at 100 MHz, Rz 141/174 Ω at tt (target 75 Ω: missed). Canceller delay 2.2 ns at tt, code 7, against 0.9 ns (delay bench). Model poles (model bench, extracted core): beta's 315-414 MHz over the corners, alpha's above 5 GHz; Ry1 and Rz2 at 1 MHz 76-129 and 99-165 Ohm |
 | R2 | gain targets spend the spread three times | `codes` at every corner; the model's alpha, beta per corner | marked for the corners issue. `codes` runs at every corner with `signoff sim --corner`; code 4 is 2.49 pF at tt and 2.79 pF at fast_cold (+12%, beyond the MIM's 10%). Model bench (extracted core): alpha1 alpha2 beta1 beta2 = 0.651 at tt, 0.600 fast_hot to 0.683 slow_cold (-7.8% to +5.0%, against the architecture's ±2%: missed; alpha, the followers' body effect, moves most) |
 | R3 | the main loop's stability was not shown | `loops` main_gm_db (return ratio at C1's input, code 7, 100 kΩ); a 1 ns current kick at slow_hot | tested: gain margin 2.63 dB worst (fast_cold), 3.44 dB tt. The current-kick transient is not built yet (pending, mode runs) |
 | R4 | class-A stages clip on larger steps | `settle` both polarities with peak_ix1_ua; mode runs at 160 and 300 mV | tested at 100 mV: X1's current moves 11.7 µA at tt against its 40 µA bias (settle bench, extracted core, 2026-12-25); settling ratio 2.18 to 3.19 over the corners, judged to the operating point. 160 and 300 mV runs: not rerun on the third cut (pending) |
 | R5 | the R1 bank had no VDD and unbudgeted delay | bank bench (.ac at codes 6 and 7, slow_cold); `codes` at tt | tested: VDD port, switches sized by the codes that close them, Ron folded in (R1 law within 0.06% at tt). Delay with X2's 30 fF at code 7: 375 ps tt, 411 ps slow_cold, over the 0.3 ns tau1 (design note on the bank's delay); `codes` at tt met (12.1%) |
-| R6 | VR is in the signal path | `loops` (VR's margins), `noise` shares, `settle` both ways; VR bench | tested: VR loops ≥ 53° at tt; VR's OTA pair is 87 µV of the 528 µV at tt; Rout 68 Ω at 1 MHz, 87 Ω at 50 MHz, V(Z2) - V(Y1) = 4.6 mV at tt in its bench (budget 2.5 mV: missed, design note on the VR buffer); settle met both ways |
+| R6 | VR is in the signal path | `loops` (VR's margins), `noise` shares, `settle` both ways; VR bench | tested: VR loops ≥ 51° at tt at every code, code 0 the least (loops bench, 2026-12-25); VR's OTA pair is 87 µV of the 528 µV at tt; Rout 62 Ω at 1 MHz, 83 Ω at 50 MHz, V(Z2) - V(Y1) = -2.3 mV at tt in its bench (VR bench, 2026-12-25; budget 2.5 mV); settle met both ways |
 | R7 | one VCII sizing can't meet every X target | the model's cx and rx per VCII; `startup` shift_100k_mv over 30 samples | partly: X's PMOS source is sized by instance parameters (xwp, xlp), both VCIIs use the unit for now; VCII bench at tt: Cx 52 fF (X2's target 30 fF: missed), Rx 154 kΩ. shift_100k_mv: -129 mV at tt, no mismatch run yet. Model bench (extracted core, wire on X included): Cx1 155-168 fF, Cx2 175-211 fF (target 30 fF: missed, most of it the bank's wiring on X2); Rx1 167-271 kOhm; Rx2 117 kOhm at tt, 37-41 kOhm at the slow corners (target 500 kOhm: missed; R1 || Rx2 loses up to 14% of R1 there) |
 | R8 | noise budget under the class-A floor, C1 path missing | `noise` at slow_hot with each device's share | tested: 538 µV against 300 µV, three recorded attempts (attempts under runs/), pending |
 | R9 | supply current read the bare line too | `startup` idd_ma against the sum of block currents | tested: 0.568 mA from the IP's own source; blocks: VCIIs 2 × 160 µA by design (16 PMOS units each, at the 10.0 µA a unit that the bias bench measures), VR 103 µA (its bench), bias 41 µA (its bench, reference excluded), follower 101 µA (its bench): 565 µA, within 1% |
@@ -48,10 +48,11 @@ follower and logic as schematics); attempts on the schematic are in runs/.
 | R23 | start-up waits on the VR's NB filter | `startup` | met: the NB filter is 0.45-1.82 us (XMRF 16 um long); start-up 8.9-16.0 us over the corners (48.2 us before), the worst of four runs (10 and 100 kOhm, RST_N high and RST_N released at 6 us) |
 | R24 | X1's offset current under mismatch | `dcgain` over 30 samples at tt, project row dc_current_x1_mismatch (within +-1.5 uA) | met: -1.42 to +1.31 uA over the samples (1.52 uA of sigma before). VCII #1's shunts at 2.5 um / 1 um (5 times the area), its X cascode 5 um / 2 um, the VR servo's pair and mirror at 4 times their area (their offset reaches X1 through R2); shunts of 4 um / 1.6 um took sigma to 0.54 uA on the schematic but VCII #1's sensor to 40 degrees at fast_cold (runs/x1-attempts.md) |
 | R25 | the worst peaking lies between the locked corners | `make corners` (its own section), listed in signoff/pending under corners:worst_crossing_peak | listed: on the third cut's extracted core the crossing peaks 1.87 dB (top, 10 kOhm) and 2.57 dB (mid, 2 kOhm), against 1.18 and 2.08 dB at fast_cold (peak bench on a configuration that adds the crossing as a corner); make corners has not been rerun on the third cut |
-| R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.18 dB at fast_cold (1.54 before), at most 0.08 dB elsewhere; least local margin 45.4 degrees (VCII #1's Y sensor, fast_cold); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.10 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
+| R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.18 dB at fast_cold (1.54 before), at most 0.08 dB elsewhere; least local margin 47.3 degrees (VCII #1's Y sensor, fast_cold, top code at 10 kOhm, with the lead's top plate on R2's tap one unit from Y1; loops bench, 2026-12-25); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.10 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
 | R27 | the noise row may lie under this architecture's floor | `noise` at slow_hot with its shares | 402 uV against 300 (435 before; 394 before the VR's start-up booster and larger servo pair): VCII #1's shunts fell from 160-174 to 96-99 uV each, VCII #2's short shunts lead at 162 uV each (runs/noise-attempts.md, attempt 6) |
 | R28 | large steps | `make modes` (mode_steps, mode_range) | the mode benches print the line's linear range and the largest linear step; `make modes` was not rerun on the third cut, so these stand at the second cut's record |
 | R29 | start-up after a lost reference or a power-down | `restart`, project row startup_return | met: a detector on PB holds the window's node at VSS while PB is off; 9.7 to 18.3 µs over the corners (extracted core) |
+| R31 | local loops at other codes and sources | `loops` at every code, 10 kOhm; row stability_loops_10k | met at every corner, 47.3° worst: a 3.0 pF VR decoupler, VCII #1's 25 µm bypass, the lead on R2's tap; crossing 41.8°, listed |
 | R34 | Y1 moves with the line; the servo's null follows | `settle`, to the operating point | met at 10 kΩ: CFF (24 fF, OUT to G) moves G with the line; 2.18-3.19 over corners (1.45 at slow_hot before). Y1 still moves |
 | P1 | power-up with RST_N high and a servo fast only under reset | `startup` with RST_N high and with RST_N low for its first part | met: a start-up window timed from the bias (a PMOS on PB charging 1.2 pF, closing 18-29 us after power-up) switches three exact copies of the servo's OTA onto G, so the loop is 61-125 kHz while the IP starts and nulls where the plain loop does; RST_N plays no part, and the runs with RST_N released settle within 0.4 us of those with RST_N high |
 | P2 | code change or RST_N release with a slow servo | `mode_code` and `mode_reset`, judged to the pixel's level | judged to the pixel's level the runs fail, because the line's own DC shift (up to 14 mV at 100 kOhm) exceeds the 1 mV band; against the line's level before the change the line is back within 0.2 mV at 10 kOhm and 1.6 mV at 100 kOhm 60 us later (partial mode run, runs/third-cut-rows.md) |
