@@ -46,7 +46,7 @@ follower and logic as schematics); attempts on the schematic are in runs/.
 | R21 | the line never reaches the pixel's level (DC gain 0.955 at 10 kOhm) | `dcgain` (two operating points, pixel 0.70 and 0.80 V, code 4), project row line_dc_gain_10k (at least 0.99, every corner) | met: 0.9913-0.9919 over the corners (X1's output resistance 1.14-1.23 MOhm); 0.919-0.923 at 100 kOhm, printed. VCII #1's cascodes MP1C follow Z1 with their body on their source, so MP1 sees X1's VDS change; VCII #1's long shunts and X cascode on its own VBX1 line cut MN3's share (design note on X1's output resistance; runs/x1-attempts.md) |
 | R22 | the level servo makes a 100 kOhm line slower than the bare line | `settle` 100 kOhm case judged to the operating point at the new level, project row settle_100k (at least 2, every corner) | missed at every corner: 0.158 (tt, slow_cold) to 0.504 (slow_hot), the line 0.6 to 4.7 mV from its final level 5 µs after the edge (settle bench, extracted core, 2026-12-25). Y1's move (R34) is matched by CFF only between the corners, and the servo gives back the step's charge through R2 (design note on the line's last millivolt). Pending |
 | R23 | start-up waits on the VR's NB filter | `startup` | met: the NB filter is 0.45-1.82 us (XMRF 16 um long); start-up 8.9-16.0 us over the corners (48.2 us before), the worst of four runs (10 and 100 kOhm, RST_N high and RST_N released at 6 us) |
-| R24 | X1's offset current under mismatch | `dcgain` over 30 samples at tt, project row dc_current_x1_mismatch (within +-1.5 uA) | met: -1.42 to +1.31 uA over the samples (1.52 uA of sigma before). VCII #1's shunts at 2.5 um / 1 um (5 times the area), its X cascode 5 um / 2 um, the VR servo's pair and mirror at 4 times their area (their offset reaches X1 through R2); shunts of 4 um / 1.6 um took sigma to 0.54 uA on the schematic but VCII #1's sensor to 40 degrees at fast_cold (runs/x1-attempts.md) |
+| R24 | X1's offset current under mismatch | `dcgain` over 30 samples at tt, project row dc_current_x1_mismatch (within +-1.5 uA) | missed: -1.67 uA in sample 29 of 30 (CI run of f32aafa, 2026-12-25); sigma 0.79 uA over 100 seeds, 0.74 on the core before, whose 30 samples read -1.42 to +1.31 uA (1.52 uA of sigma on the second cut). VCII #1's shunts at 2.5 um / 1 um (5 times the area), its X cascode 5 um / 2 um, the VR servo's pair and mirror at 4 times their area (their offset reaches X1 through R2); shunts of 4 um / 1.6 um took sigma to 0.54 uA on the schematic but VCII #1's sensor to 40 degrees at fast_cold (runs/x1-attempts.md) |
 | R25 | the worst peaking lies between the locked corners | `make corners` (its own section), listed in signoff/pending under corners:worst_crossing_peak | listed: on the third cut's extracted core the crossing peaks 1.87 dB (top, 10 kOhm) and 2.57 dB (mid, 2 kOhm), against 1.18 and 2.08 dB at fast_cold (peak bench on a configuration that adds the crossing as a corner); make corners has not been rerun on the third cut |
 | R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.18 dB at fast_cold (1.54 before), at most 0.08 dB elsewhere; least local margin 47.3 degrees (VCII #1's Y sensor, fast_cold, top code at 10 kOhm, with the lead's top plate on R2's tap one unit from Y1; loops bench, 2026-12-25); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.10 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
 | R27 | the noise row may lie under this architecture's floor | `noise` at slow_hot with its shares | 402 uV against 300 (435 before; 394 before the VR's start-up booster and larger servo pair): VCII #1's shunts fell from 160-174 to 96-99 uV each, VCII #2's short shunts lead at 162 uV each (runs/noise-attempts.md, attempt 6) |

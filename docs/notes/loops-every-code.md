@@ -56,3 +56,8 @@ peak bench runs on the same tree.
 **Still open.** At the crossing VCII #1's sensor has 41.8 degrees at top code with 10 kOhm. The same
 edits at the crossing gave 40.3 (CS 20 um), 40.7 (CS 30 um) and 42.0 (CS 30 um with MN1 twice as
 wide), so none of these levers reaches 45 there. It is listed in signoff/pending.
+
+**What else moved.** The redrawn core renumbers its extracted devices, so its 30 mismatch samples at
+tt draw anew: dc_current_x1_mismatch reads -1.67 uA in one sample, with the spread of the core before
+(design note on X1's DC current over mismatch). The CI run of f32aafa reads function_settle 2.40 at
+fast_cold (3.19 before) and 2.15 at slow_hot (2.18), and the cancel row 2.429 pF at tt (2.437).

@@ -25,6 +25,21 @@ Y-level line of its own (design note on X1's output resistance). The dcgain benc
 drawn core (`signoff sim signoff/albanc.toml dcgain --corner tt --samples 30`, extracted,
 2026-12-24) gives -1.42 to +1.31 uA over the 30 samples, with the VR servo's pair and mirror at four
 times their area, since the servo's input offset reaches X1 through R2 at about 0.16 uA a millivolt.
-The row is met, with little margin. Larger shunts (4 um / 1.6 um) narrowed the spread further on the
-schematic (sigma 0.54 uA) but put VCII #1's sensor loop at 40 degrees at fast_cold and MN1 out of
-saturation at fast_hot (runs/x1-attempts.md).
+Larger shunts (4 um / 1.6 um) narrowed the spread further on the schematic (sigma 0.54 uA) but put
+VCII #1's sensor loop at 40 degrees at fast_cold and MN1 out of saturation at fast_hot
+(runs/x1-attempts.md).
+
+**What still fails.** Those 30 samples were one draw of a spread that reaches past 1.5 uA. The
+dcgain deck with the kit's mismatch models over seeds 1 to 100 (extracted core, tt) gives a sigma of
+0.74 uA and -1.66 to +1.31 uA on that core, and 0.79 uA and -1.70 to +2.04 uA on the core with VCII
+#1's 25 um bypass and the lead on R2's tap (design note on the local loops at every code). The
+extracted devices are numbered anew whenever the drawing changes, so the 30 samples draw anew: on
+the new core the row reads -1.67 uA in sample 29 (CI run of f32aafa, 2026-12-25). The two sigmas
+differ by 7%, less than the scatter of a difference of two sigmas from 100 seeds each (about 10%),
+and the row is missed. With mismatch on VCII #1's MN2 and MN3 alone the sigma is 0.73 uA, with the
+VR servo's pair and mirror alone 0.24 uA, with MP1 and MP3 alone 0.10 uA. Shunts of 3 um / 1.2 um
+and 3.2 um / 1.6 um, drawn, put top code at 10 kOhm to 1.35 and 1.60 dB at fast_cold (1.22 dB at 2.5
+um / 1 um): their gates sit in X1's current path. The same area at a lower W/L (2 um / 1.25 um and
+1.6 um / 1.56 um, for a lower gm/ID) took it to 1.37 and 1.50 dB, and the narrower put VCII #1's
+saturation margin at -30 mV at fast_hot. At a sigma of 0.79 uA, 30 samples all stay within 1.5 uA in
+about one draw in six (one in four at 0.74 uA); a sigma of 0.45 uA would hold in 97 of 100.
