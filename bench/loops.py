@@ -513,7 +513,7 @@ def main():
     if level_ugf is None:
         fail(f"no '* loop break: {LEVEL[1]}, ...' in .subckt {LEVEL[0]}: the VR's level loop was not measured")
     at_10k = [v for (label, code, rs), v in results.items() if rs == "10k"]
-    if len(at_10k) != 8 * len({k[0] for k in results}):
+    if len(at_10k) != sum(rs == "10k" for _, rs in LOADS) * len({k[0] for k in results}):
         fail("not every code was measured at 10 kOhm")
     least = min((v, k) for k, v in results.items())
     print(f"pm_10k_min_deg = {min(at_10k):.2f}")

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gmid  # noqa: E402
 
 KT4 = 4 * 1.380649e-23 * 300.0
+MIM_AREA, MIM_EDGE = 1.5e-15, 0.04e-15  # cap_cmim per um2 and per um of edge at tt
 
 # (name, kind, W um, L um, I A, |VDS| V, reason)
 DEVICES = [
@@ -77,22 +78,21 @@ def main():
     # The R1 bank's closed dR switch (codes 0, 2, 4, 6) puts its N3 side on VR undamped; at 36 x 36 um
     # the FVF kept 40.7 degrees at code 0, fast_hot (loops bench), so the zero of RD*CD is set under its
     # unity gain with that load (about 190 MHz).
-    area = 1.5e-15
     side, r_d = 45.0, 341.0
-    c_d = area * side * side
+    c_d = MIM_AREA * side * side
     print(f"\nDecoupler: cap_cmim {side:g} x {side:g} um = {c_d*1e12:.2f} pF with one rppd unit ({r_d:.0f} Ohm) in series: "
           f"R ~ sqrt(L_eq/C) damps the resonance with the FVF's inductive output; the zero of RD*CD at "
           f"{1/(2*math.pi*r_d*c_d)/1e6:.0f} MHz lies under the FVF's unity gain with the bank's switches closed")
     # CFF: the servo's null moves with the line, 1.9 to 8.9 mV a volt over the corners (operating points
     # at 10 kOhm, code 6; design note on the line's last millivolt). CFF hangs on OUT, the follower's copy
     # of the line (DC gain 0.85 at tt), and moves G by CFF / C(G) a volt of OUT.
-    area, edge = 1.5e-15, 0.04e-15  # cap_cmim per um2 and per um of edge at tt
-    c_g = area * (44 * 44 + 27 * 27) + edge * 4 * (44 + 27) + 0.25e-12  # CG, CGU and about 0.25 pF of XM1's gate
+    c_g = MIM_AREA * (44 * 44 + 27 * 27) + MIM_EDGE * 4 * (44 + 27) + 0.25e-12  # CG, CGU and about 0.25 pF of XM1's gate
     side, a_fol = 3.95, 0.85
-    c_ff = area * side * side + edge * 4 * side
+    c_ff = MIM_AREA * side * side + MIM_EDGE * 4 * side
     print(f"\nCFF: cap_cmim {side} x {side} um = {c_ff*1e15:.1f} fF on C(G) ~ {c_g*1e12:.2f} pF moves G "
           f"{c_ff/(c_g+c_ff)*a_fol*1e3:.1f} mV a volt of the line, between the null's 1.9 and 8.9 "
           f"(geometric middle {math.sqrt(1.9*8.9):.1f}); a sweep of the settle bench put 20-25 fF from the line over 35 fF")
+
 
 if __name__ == "__main__":
     main()

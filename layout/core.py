@@ -21,9 +21,9 @@ each are mirrored row by row); a series stack is never cut. A MOS finger wider t
 folded into an even number of fingers (reported). Each VCII's bypass MIM (CS, B to G) sits on
 Metal5 and TopMetal1 over its own sensor NMOS rows, where B and G are; R2's lead (XCL, from
 R2's tap Y1L, one unit from Y1, to Z2) sits the same way over the R1 and R2 strings, where R2's
-ends are. Every port of the .subckt line but the side ports (SIDE_PORTS: LINE) comes out as a Metal4 trunk to the bottom edge, labelled
-there on Metal4 in the top cell; a side port leaves on its Metal3 track at the nearer side edge,
-labelled there on Metal3.
+ends are. Every port of the .subckt line but the side ports (SIDE_PORTS: LINE) comes out as a
+Metal4 trunk to the bottom edge, labelled there on Metal4 in the top cell; a side port leaves on its
+Metal3 track at the nearer side edge, labelled there on Metal3.
 
 The schematic's wire-load estimates (cparasitic XCW_*) are not drawn: LVS refuses them as ideal
 elements, so core.py also writes build/layout/albanc_core.schematic.spice, the core's files less
