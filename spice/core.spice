@@ -20,7 +20,7 @@ XV1 Y1 LINE Z1 PB PBW Z1 NB VBY VBX1 VDD VSS albanc_vcii ny=4 nz=16 wz5=5u wz6=0
 XV2 Y2 X2 Z2 PB PB PBC NB VBY VBX VDD VSS albanc_vcii ny=8 nz=4 wz5=2.5u wz6=2u wcs=20u wpc=8u  $ VCII+ #2: 80 uA sensor and X on PB take C1's current (twice the first cut's) at a low Ry2; X2's own offset is nulled by the VR servo; Z2's buffer 40 uA drives R2 (a few uA); Z2 held at Y1's level by the VR servo
 XRY2 Y2 Y2C VSS rppd w=12u l=0.5u  $ about 20 Ohm in series with C1 at Y2: damps Y2's sensor loop (54-58 degrees with it on the extracted core, loops bench); the first cut's 100 Ohm times the 4 pF C1 was 0.4 ns of delay
 XC1 Y2C Z1 cap_cmim w=51.6u l=51.6u  $ C1 = 4.0 pF (1.5 fF/um2, 2663 um2): K halved against the first cut for VCII #2's noise share (architecture, second cut, noise); bottom plate (MINUS) on Z1, the driven node
-XCL Y1L Z2 cap_cmim w=10u l=10u  $ lead across R2, 0.15 pF (zero at about 170 MHz): takes back the phase of C1's path at top code (peaking at 10 kOhm, fast_cold); 0.2 pF put both Y sensors under 45 degrees at fast_cold (38.3, loops bench). Its top plate on R2's tap Y1L, one unit from Y1: that unit keeps the lead's current off Y1 at the Y sensor's unity gain (VCII #1's sensor 47 degrees at top code, 10 kOhm, fast_cold, against 45.0 with the lead on Y1)
+XCL Y1L Z2 cap_cmim w=10u l=10u  $ lead across R2, 0.15 pF (zero at about 180 MHz with the 5.8 kOhm from the tap to Z2): takes back the phase of C1's path at top code (peaking at 10 kOhm, fast_cold); 0.2 pF put both Y sensors under 45 degrees at fast_cold (38.3, loops bench). Its top plate on R2's tap Y1L, one unit from Y1: that unit keeps the lead's current off Y1 at the Y sensor's unity gain (VCII #1's sensor 47 degrees at top code, 10 kOhm, fast_cold, against 45.0 with the lead on Y1)
 XR2 Z2 Y1 Y1L VSS albanc_r2  $ R2: 18 rppd units of R1's unit and a trim, about 6.2 kOhm, so K holds over corners and Ry1 + Rz2 stays a few % of R2
 XB X2 VR S0 S1 S2 S0_B S1_B S2_B VDD VSS albanc_r1bank  $ R1 = 15 + n units between X2 and VR, code n
 XCW_LINE LINE VSS cparasitic c=20f  $ wire: X1 to the core's edge, about 100 um of Metal2
