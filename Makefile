@@ -6,8 +6,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/albanc.toml
 BENCHES := cancel codes bw peak thd noise startup settle loops sat dcgain
 BLOCKS  := blk_bias blk_follower blk_bank blk_vcii blk_vr
-# Every configuration in signoff/ (the locked *.limits.toml are included by them), the canceller's last.
-CONFIGS := $(filter-out %.limits.toml $(CONFIG),$(sort $(wildcard signoff/*.toml))) $(CONFIG)
+# Every configuration in signoff/, the canceller's last: the locked *.limits.toml and the cell list
+# albanc.cells.toml are parts that the configurations include.
+CONFIGS := $(filter-out %.limits.toml %.cells.toml $(CONFIG),$(sort $(wildcard signoff/*.toml))) $(CONFIG)
 # What in a bench's output says that it did not run (as make typ reads it).
 NOT_RUN := runs failed|gave no value|ngspice:|exited with|SIGNOFF ERROR
 

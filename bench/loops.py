@@ -209,14 +209,23 @@ def is_flat(cells):
 
 
 def core_schematic(root=ROOT):
-    """The core's schematic view as LVS compared it: the files of the cell's `schematic` key in CONFIG."""
-    try:
-        config = tomllib.loads((root / CONFIG).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MapError(f"can't read {CONFIG}: {error}")
-    cells = [cell for cell in config.get("cell", []) if cell.get("name") == CORE]
+    """The core's schematic view as LVS compared it: the files of the cell's `schematic` key in CONFIG
+    or a file that it includes."""
+    cells, todo, seen = [], [CONFIG], set()
+    while todo:
+        name = todo.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        try:
+            config = tomllib.loads((root / name).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise MapError(f"can't read {name}: {error}")
+        include = config.get("include", [])
+        todo.extend([include] if isinstance(include, str) else include)
+        cells += [cell for cell in config.get("cell", []) if cell.get("name") == CORE]
     if len(cells) != 1 or not cells[0].get("schematic"):
-        raise MapError(f"{CONFIG} has no [[cell]] {CORE} with a schematic")
+        raise MapError(f"{CONFIG} and its includes have no single [[cell]] {CORE} with a schematic")
     files = cells[0]["schematic"]
     texts = []
     for name in [files] if isinstance(files, str) else files:

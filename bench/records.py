@@ -439,15 +439,23 @@ class Record:
 
 
 def netlists(schematic):
-    """(short label, sentence) on the netlists that signoff simulates: a cell with a layout in CONFIG is
-    extracted unless --schematic; the rest are schematics."""
-    try:
-        data = tomllib.loads((ROOT / CONFIG).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        print(f"records.py: can't read {CONFIG}: {error}", file=sys.stderr)
-        sys.exit(1)
-    library = data.get("library", {})
-    keyed = {c.get("name"): c for c in data.get("cell", [])}
+    """(short label, sentence) on the netlists that signoff simulates: a cell with a layout in CONFIG or
+    a file that it includes is extracted unless --schematic; the rest are schematics."""
+    library, keyed, todo, seen = {}, {}, [CONFIG], set()
+    while todo:
+        name = todo.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        try:
+            data = tomllib.loads((ROOT / name).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            print(f"records.py: can't read {name}: {error}", file=sys.stderr)
+            sys.exit(1)
+        inc = data.get("include", [])
+        todo.extend([inc] if isinstance(inc, str) else inc)
+        library.update(data.get("library", {}))
+        keyed.update({c.get("name"): c for c in data.get("cell", [])})
     extracted, plain = [], []
     for cell in library.get("cells", []):
         layout = keyed.get(cell, {}).get("layout", library.get("layout", "")).replace("{cell}", cell)

@@ -44,7 +44,7 @@ L_CASC_N = 1.0      # um, NMOS cascode (less DIBL than 0.5 um: the two cascoded 
 L_CASC_P = 0.5      # um, PMOS cascode (the VCIIs' MP1C)
 GMID_CASC = 14.0    # cascode units: moderate inversion, low VGS and VDS,sat
 VDS_TARGET = 0.30   # V across a unit under its cascode at tt: VDS,sat(tt) + 45..75 mV
-VY_TARGET = 0.26    # V, the VBY unit's source level at tt (the Y level, second cut)
+VY_TARGET = 0.234   # V, the VBY unit's source level at tt (the Y level): with rppd high it is 0.26 V, under MN1's and X2's limits at 1.08 V, 85 C
 W_VBY_REF = 8.0     # um, VBY reference unit (VCII's MN1 is m of these), l = 0.5 um
 L_VBY_REF = 0.5
 RPPD_SQ = 260.0     # Ohm per square, rppd at tt

@@ -131,9 +131,10 @@ def load_config(path):
         part = tomllib.loads((ROOT / name).read_text())
         for key in ("corner", "spec", "bench", "cell"):
             merged[key] += part.get(key, [])
+        merged["library"].update(part.get("library", {}))
     for key in ("corner", "spec", "bench", "cell"):
         merged[key] += config.get(key, [])
-    merged["library"] = config.get("library", {})
+    merged["library"].update(config.get("library", {}))
     return merged
 
 

@@ -33,8 +33,11 @@
 *   VDS,sat does (the levels come from triode devices, MNB3 and MPB4).
 * VBY reference unit: sg13_lv_nmos w=8u l=0.5u at 10 uA (VCII #2's MN1 is m of
 *   them, body on VSS; VCII #1's X cascode has VBX1 of its own); VBY puts its source at V(ny) = 10 uA through an rppd of
-*   26 kOhm, 0.26 V at tt (second cut): the Y level that leaves both MN1 and the
-*   short shunts MN2, MN3 saturated (design note on the VCII shunts).
+*   23.4 kOhm, 0.236 V at tt and +-10% with the rppd corners: the Y level. Its floor is VCII #1's
+*   long shunt MN2 (its VDS is Y1) with rppd low and hot; with rppd high at 1.08 V and 85 C its top
+*   is MN1's VDS (B - Y) at ff and, at ss, the room of X2's source MP3 (X2 sits at Y1 + VGS(MN5),
+*   and X2's output resistance shunts R1); design notes on the VCII shunts and on the bandwidth
+*   crossings.
 * Noise filters: NB, PB and VBY leave the block through 200 kOhm rhigh and a
 *   2 pF MOS capacitor each (corner about 0.4 MHz). Without them the bias
 *   devices' noise reached the line through every current source and through
@@ -139,7 +142,7 @@ XMP6D p6c PBI VDD VDD sg13_lv_pmos w=8.5u l=2u ng=1 m=1        ; fourth of four,
 * -- VBY: 10 uA into a copy of the VBY reference unit over the Y level's rppd
 XMP5  VBYI PBI VDD VDD sg13_lv_pmos w=8.5u l=2u ng=1 m=1      ; PMOS unit, 10 uA
 XMNY  VBYI VBYI ny VSS sg13_lv_nmos w=8u l=0.5u ng=1 m=1      ; VBY reference unit (VCII #2's MN1 unit), diode: VBY - V(ny) = VGS(MN1) at every corner
-XRNY  ny VSS VSS rppd w=0.5u l=50u                            ; Y level: V(ny) = 10 uA * 26 kOhm = 0.26 V (rppd: +-10% over corners, small temperature drift)
+XRNY  ny VSS VSS rppd w=0.5u l=45u                            ; Y level: V(ny) = 10 uA * 23.4 kOhm, 0.236 V at tt (blk_bias), 0.26 V with rppd high (rppd: +-10% over corners, small temperature drift): with rppd high at 1.08 V and 85 C, MN1 and X2's source keep their room, so code 6 keeps its bandwidth ratio with the MIM low (signoff/crossings.toml)
 XRVBY VBYI VBY VSS rhigh w=0.5u l=73.5u                        ; noise filter: 200 kOhm to the VBY line
 XCVBY VSS VBY VSS VSS sg13_lv_nmos w=20u l=10u                ; noise filter: about 2 pF of gate to VSS, corner 0.4 MHz
 XRVBX VBYI VBX VSS rhigh w=0.5u l=73.5u                        ; VBX: VBY's level on its own filtered line, for the X cascodes (the line swings on them)
@@ -149,7 +152,7 @@ XCVBX VSS VBX VSS VSS sg13_lv_nmos w=20u l=10u                ; noise filter of 
 *    own size: on VBX it would hold MN3's drain 50 mV under Y1
 XMP5A VBX1I PBI VDD VDD sg13_lv_pmos w=8.5u l=2u ng=1 m=1     ; PMOS unit, 10 uA
 XMNX1 VBX1I VBX1I nx1 VSS sg13_lv_nmos w=4u l=2u ng=1 m=1     ; VBX1 reference unit (the unit of VCII #1's MN3C, which is drawn 25% wider), diode
-XRNX1 nx1 VSS VSS rppd w=0.5u l=50u                           ; the Y level again, 0.26 V, as XRNY
+XRNX1 nx1 VSS VSS rppd w=0.5u l=45u                           ; the Y level again, as XRNY: MN3's drain XC at Y1's level keeps beta1 (43.5 um set X1's DC current at -0.13 uA against -0.27 uA at tt, but took code 6's bandwidth ratio under 2.5 at ff, 1.08 V, 85 C: dcgain and bw benches)
 XRVBX1 VBX1I VBX1 VSS rhigh w=0.5u l=73.5u                    ; noise filter: 200 kOhm
 XCVBX1 VSS VBX1 VSS VSS sg13_lv_nmos w=20u l=10u              ; noise filter of VBX1: about 2 pF of gate to VSS
 

@@ -6,7 +6,7 @@
 * Active grounded capacitance multipliers from two VCIIs, section III.
 *
 * Current follower (Y to X): a flipped-voltage-follower current sensor with a level-shifted shunt
-* gate. MN1 (gate VBY) holds Y at VBY - VGS(MN1) = the bias's Y level (0.26 V at tt, an rppd level);
+* gate. MN1 (gate VBY) holds Y at VBY - VGS(MN1) = the bias's Y level (0.236 V at tt, an rppd level);
 * its drain B drives the shunt MN2's gate G through a level shift: RS with 2 uA through it puts G
 * 0.08 V under B (MPS feeds the 2 uA into B, MNK takes it out of G: both are stacks of five unit
 * devices, so they track), and CS bypasses RS above a few MHz. MN2 takes every current that enters Y

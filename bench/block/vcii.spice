@@ -4,10 +4,10 @@ Albanc VCII block bench (blk_vcii): one albanc_vcii under the core's loads, at t
 * other through the bias lines):
 *  XA (as VCII #2, the core's instance parameters): Y takes C1 (4 pF cap_cmim) from a 100 Ohm source
 *     (Z1's output) and a 1 A AC test current; X drives R1 (two R2 strings and a unit) to a 0.66 V
-*     source (VR); Z drives R2 to a 0.26 V source (Y1, the second cut's Y level). Ry = V(Y)/I,
+*     source (VR); Z drives R2 to a 0.234 V source (Y1, the Y level at tt). Ry = V(Y)/I,
 *     beta = I(X)/I.
 *  XB (as VCII #1, the core's instance parameters): X is driven by a 1 V AC source on 0.75 V DC (the
-*     line); Z drives C1 to a 0.26 V source (Y2). alpha = V(Z)/V(X); Cx and Rx from X's admittance;
+*     line); Z drives C1 to a 0.234 V source (Y2). alpha = V(Z)/V(X); Cx and Rx from X's admittance;
 *     Rz from a test current into Z.
 * The forced levels differ from the core's own (its VR servo sets X2): the in-core figures are the
 *     reference (first-cut study, section 3).
@@ -33,15 +33,15 @@ XR1B xr xr2 xrt2 0 albanc_r2
 XR1C xr2 vr 0 rppd w=1u l=1.055u
 VVR vr 0 dc 0.66 ac 0
 XR2A z_a yl ylt 0 albanc_r2
-VYL yl 0 dc 0.26
+VYL yl 0 dc 0.234
 
 * -- XB: alpha, Cx, Rx, Rz with X driven as the line --
 VXB x_b 0 dc {vx} ac 1
 XB y_b x_b z_b pbb pbwb z_b nbb vbyb vbx1b vdd 0 albanc_vcii ny=4 nz=16 wz5=5u wz6=0.7u wcs=25u wpx=17u wsh=2.5u lsh=1u wcx=5u lcx=2u wpc=12u
 XC1B yc z_b cap_cmim w=51.6u l=51.6u
-VYC yc 0 dc 0.26
+VYC yc 0 dc 0.234
 XR2B y_b yl2 ylt2 0 albanc_r2
-VYL2 yl2 0 dc 0.26
+VYL2 yl2 0 dc 0.234
 IZB 0 z_b dc 0 ac 0
 
 .control

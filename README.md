@@ -9,7 +9,9 @@ Cn = K·C1·α1α2β1β2 with K = R1/R2, 2.2 + 0.15·n pF at code n.
 
 This is the third cut: every block is transistors on the kit. The core (both VCIIs, C1, R2 with
 its 0.15 pF lead on a tap one unit from Y1, and the R1 bank) is drawn by `layout/core.py`; every row of `signoff/albanc.toml`
-simulates its extracted netlist, and `signoff/core.toml` judges the drawing alone (DRC, LVS, its row).
+simulates its extracted netlist, `signoff/crossings.toml` judges code 6's bandwidth ratio at the two
+points between the locked corners where it is least (1.08 V, 85 C, rppd high, MIM low, at ss and
+ff), and `signoff/core.toml` judges the drawing alone (DRC, LVS, its row).
 The other blocks are simulated as schematics with junction areas and estimated wire loads. Against
 the second cut, X1's output resistance is above 1.1 MOhm at every corner (VCII #1's cascodes follow
 Z1, so the sensor's source sees X1's VDS change), VCII #1's shunts and X cascode are long devices
@@ -51,6 +53,7 @@ following table.
 |---|---|---|---|---|
 | line bandwidth at code 6 over the bare line | ≥ 2.5 | 3.78 | 2.64 fast_hot | met |
 | the same on the extracted core alone (signoff/core.toml, core_bw) | ≥ 2.5 | 3.78 | 2.64 fast_hot | met: SIGNOFF PASS, DRC clean, LVS match, 17,945 µm² |
+| the same at ss and ff, 1.08 V, 85 C, rppd high, MIM low (signoff/crossings.toml) | ≥ 2.5 | | 2.507 ff (2.585 ss) | met: SIGNOFF PASS |
 | peaking, top code, 10 kΩ | ≤ 1 dB | 0.04 dB | 1.22 dB fast_cold | missed |
 | peaking, top code, 100 kΩ | ≤ 1 dB | 0 dB | 0.01 dB slow_hot | met |
 | peaking, mid code, 2 kΩ | ≤ 1 dB | 1.05 dB | 2.09 dB fast_cold | missed |
@@ -139,8 +142,8 @@ scipy, matplotlib and gdstk, a python with KLayout's module in `$PYTHON_EXE` (th
 OpenVAF, Icarus Verilog, the stock OpenROAD flow under `$FLOW_HOME` (yosys, openroad), and
 `signoff`, the project's sign-off command. `make test` runs the known-answer tests of the measurement
 scripts (`tests/`), prints the pending list, then runs
-`signoff run` on signoff/core.toml and then on signoff/albanc.toml: its last line is signoff's verdict
-on the whole IP. **Only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that all that failed is on
+`signoff run` on signoff/core.toml, signoff/crossings.toml and then signoff/albanc.toml: its last
+line is signoff's verdict on the whole IP. **Only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that all that failed is on
 the pending list.
 
 ## Where things are
@@ -153,8 +156,11 @@ the pending list.
   `bench/datasheet/` (the datasheet's own decks).
 - `model/vcii.va`: the VCII+ model (OpenVAF); `rtl/albanc_ctrl.sv`: the code logic; `flow/`: its
   stock OpenROAD flow (config, constraints, one script).
-- `signoff/`: `albanc.limits.toml` (the locked rows, copied unchanged), `albanc.toml` (cells,
-  benches, the project's rows, planted faults), `pending`.
+- `signoff/`: `albanc.limits.toml` and `core.limits.toml` (the locked rows, copied unchanged),
+  `albanc.toml` (benches, the project's rows, planted faults), `albanc.cells.toml` (the cells as the
+  sign-off simulates them, included by `albanc.toml` and `crossings.toml`), `crossings.toml` (code
+  6's bandwidth at the two points between the locked corners), `core.toml` (the drawn core alone),
+  `pending`.
 - `tests/faults/`: planted bugs (patches that the sign-off applies to a copy); `tests/test_restart.py`
   and `tests/test_settle.py`: known answers of the restart and settle benches' scripts.
 - `docs/review.md`: the design review's findings and their tests; `docs/notes/`: design failures met
