@@ -47,10 +47,11 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
+
+import configfiles
 
 ROOT = Path(__file__).resolve().parent.parent
 PINS = {"drain": 0, "gate": 1, "source": 2, "body": 3, "plus": 0, "minus": 1}
@@ -211,19 +212,11 @@ def is_flat(cells):
 def core_schematic(root=ROOT):
     """The core's schematic view as LVS compared it: the files of the cell's `schematic` key in CONFIG
     or a file that it includes."""
-    cells, todo, seen = [], [CONFIG], set()
-    while todo:
-        name = todo.pop()
-        if name in seen:
-            continue
-        seen.add(name)
-        try:
-            config = tomllib.loads((root / name).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise MapError(f"can't read {name}: {error}")
-        include = config.get("include", [])
-        todo.extend([include] if isinstance(include, str) else include)
-        cells += [cell for cell in config.get("cell", []) if cell.get("name") == CORE]
+    try:
+        tables = configfiles.parts(CONFIG, root)
+    except configfiles.ConfigError as error:
+        raise MapError(str(error))
+    cells = [cell for _, table in tables for cell in table.get("cell", []) if cell.get("name") == CORE]
     if len(cells) != 1 or not cells[0].get("schematic"):
         raise MapError(f"{CONFIG} and its includes have no single [[cell]] {CORE} with a schematic")
     files = cells[0]["schematic"]

@@ -41,8 +41,9 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
+
+import configfiles
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/albanc.toml"
@@ -140,20 +141,14 @@ def fail_usage(message):
 
 def load_rows(config):
     """Every [[spec]] row of `config` and the files it includes, as dicts; exits if one is unreadable."""
-    rows, seen, todo = [], set(), [config]
-    while todo:
-        name = todo.pop()
-        if name in seen:
-            continue
-        seen.add(name)
-        try:
-            data = tomllib.loads((ROOT / name).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            print(f"records.py: can't read {name}: {error}", file=sys.stderr)
-            sys.exit(1)
-        inc = data.get("include", [])
-        todo.extend([inc] if isinstance(inc, str) else inc)
-        for row in data.get("spec", []):
+    try:
+        tables = configfiles.parts(config, ROOT)
+    except configfiles.ConfigError as error:
+        print(f"records.py: {error}", file=sys.stderr)
+        sys.exit(1)
+    rows = []
+    for name, table in tables:
+        for row in table.get("spec", []):
             row = dict(row)
             row["file"] = name
             rows.append(row)
@@ -441,21 +436,15 @@ class Record:
 def netlists(schematic):
     """(short label, sentence) on the netlists that signoff simulates: a cell with a layout in CONFIG or
     a file that it includes is extracted unless --schematic; the rest are schematics."""
-    library, keyed, todo, seen = {}, {}, [CONFIG], set()
-    while todo:
-        name = todo.pop()
-        if name in seen:
-            continue
-        seen.add(name)
-        try:
-            data = tomllib.loads((ROOT / name).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            print(f"records.py: can't read {name}: {error}", file=sys.stderr)
-            sys.exit(1)
-        inc = data.get("include", [])
-        todo.extend([inc] if isinstance(inc, str) else inc)
-        library.update(data.get("library", {}))
-        keyed.update({c.get("name"): c for c in data.get("cell", [])})
+    try:
+        tables = configfiles.parts(CONFIG, ROOT)
+    except configfiles.ConfigError as error:
+        print(f"records.py: {error}", file=sys.stderr)
+        sys.exit(1)
+    library, keyed = {}, {}
+    for _, table in tables:
+        library.update(table.get("library", {}))
+        keyed.update({c.get("name"): c for c in table.get("cell", [])})
     extracted, plain = [], []
     for cell in library.get("cells", []):
         layout = keyed.get(cell, {}).get("layout", library.get("layout", "")).replace("{cell}", cell)
