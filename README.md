@@ -42,7 +42,7 @@ afresh after a lost reference or a power-down.
 
 ## Results
 
-From `bash .ci/run` on a clean clone of this tree (`signoff run signoff/albanc.toml`, 2026-12-25): the
+From `bash .ci/run` on a clean clone of 385fae4 (`signoff run signoff/albanc.toml`, 2026-12-25): the
 core **extracted** from its drawing (Magic's capacitance), the bias, VR buffer, follower and logic as
 **schematics** (kit models, estimated wire loads); signoff's own table words these rows "on the
 schematic". tt = typical MOS, 1.2 V, 27 C; the worst of the five locked corners from the same run.
@@ -51,53 +51,54 @@ following table.
 
 | row | limit | tt | worst corner | state |
 |---|---|---|---|---|
-| line bandwidth at code 6 over the bare line | ≥ 2.5 | 3.78 | 2.64 fast_hot | met |
-| the same on the extracted core alone (signoff/core.toml, core_bw) | ≥ 2.5 | 3.78 | 2.64 fast_hot | met: SIGNOFF PASS, DRC clean, LVS match, 17,945 µm² |
+| line bandwidth at code 6 over the bare line | ≥ 2.5 | 3.79 | 2.67 fast_hot | met |
+| the same on the extracted core alone (signoff/core.toml, core_bw) | ≥ 2.5 | 3.79 | 2.67 fast_hot | met: SIGNOFF PASS, DRC clean, LVS match, 17,945 µm² |
 | the same at ss and ff, 1.08 V, 85 C, rppd high, MIM low (signoff/crossings.toml) | ≥ 2.5 | | 2.507 ff (2.585 ss) | met: SIGNOFF PASS |
-| peaking, top code, 10 kΩ | ≤ 1 dB | 0.04 dB | 1.22 dB fast_cold | missed |
+| peaking, top code, 10 kΩ | ≤ 1 dB | 0.05 dB | 1.27 dB fast_cold | missed |
 | peaking, top code, 100 kΩ | ≤ 1 dB | 0 dB | 0.01 dB slow_hot | met |
-| peaking, mid code, 2 kΩ | ≤ 1 dB | 1.05 dB | 2.09 dB fast_cold | missed |
-| peaking, 30 mismatch samples at tt | ≤ 1 dB | top 10k 0.25, top 100k 0, mid 2k 1.37 dB (worst samples) | | mid 2k missed |
-| cancelled capacitance, code 4, 1 MHz | 2.38 to 3.22 pF | 2.429 pF | (tt only) | met |
-| every code within 15% | ≤ 15% | 13.8% | (tt only) | met |
-| code steps (project rows) | 0.10 to 0.18 pF | 0.123 to 0.128 pF | (tt only) | met |
-| THD, 160 mVpp at 1 MHz, code 4 | ≤ -40 dB | -71.0 dB | -52.0 dB fast_hot | met |
-| added noise, 1 kHz to 20 MHz, code 4 | ≤ 300 µV at slow_hot | | 400 µV slow_hot | missed |
-| supply current | ≤ 1.2 mA | 0.691 mA | (tt only) | met |
-| settling ratio, 100 mV step, code 6, 10 kΩ, to the line's final level | ≥ 2 | 2.79 | 2.15 slow_hot | met |
-| settling ratio at 100 kΩ, to the line's final level (project row) | ≥ 2 | 0.158 | 0.158 tt | missed |
-| line DC gain at 10 kΩ (project row) | ≥ 0.99 | 0.9915 | 0.9913 fast_hot | met |
-| local loops' least phase margin, every code at 10 kΩ and top code at 100 kΩ | ≥ 45° | 51.2° | 47.3° fast_cold | met |
-| the same over the codes at 10 kΩ (project row) | ≥ 45° | 51.2° | 47.3° fast_cold | met |
-| main loop's gain margin, top code, 100 kΩ | ≥ 1 dB | 3.18 dB | 2.05 dB fast_cold | met |
-| start-up (worst of 10 kΩ and 100 kΩ, RST_N high and released at 6 µs) | ≤ 20 µs | 10.3 µs | 16.2 µs slow_cold | met |
-| start-up after 10 µs off, supply and IBIAS or IBIAS alone (project row, restart bench) | ≤ 20 µs | 13.8 µs | 18.5 µs slow_cold | met |
-| saturation margin (project row, sat bench) | ≥ 0 mV | 49.0 mV | 5.0 mV slow_hot | met |
-| DC current out of X1 at 100 kΩ (project row) | within ±0.5 µA | -0.14 µA | 0.15 µA slow_hot | met |
-| the same over 30 mismatch samples at tt (project row) | within ±1.5 µA | -1.67 to +1.13 µA | | missed (one sample; sigma 0.79 µA over 100 seeds) |
-| stretch: bandwidth ratio at code 7 | ≥ 4 | 4.11 | (tt only) | met |
-| model against transistors: Cn at 1 MHz, worst of eight codes | ≤ 10% | 1.75% | 2.40% fast_hot | met (model, VCIIs fitted in the extracted core) |
-| the model's Cn at code 4 (project row, the code law) | 2.38 to 3.22 pF | 2.395 pF | (tt only) | met (model) |
+| peaking, mid code, 2 kΩ | ≤ 1 dB | 1.07 dB | 2.12 dB fast_cold | missed |
+| peaking, 30 mismatch samples at tt | ≤ 1 dB | top 10k 0.26, top 100k 0, mid 2k 1.39 dB (worst samples) | | mid 2k missed |
+| cancelled capacitance, code 4, 1 MHz | 2.38 to 3.22 pF | 2.435 pF | (tt only) | met |
+| every code within 15% | ≤ 15% | 13.7% | (tt only) | met |
+| code steps (project rows) | 0.10 to 0.18 pF | 0.123 to 0.127 pF | (tt only) | met |
+| THD, 160 mVpp at 1 MHz, code 4 | ≤ -40 dB | -72.0 dB | -52.5 dB fast_hot | met |
+| added noise, 1 kHz to 20 MHz, code 4 | ≤ 300 µV at slow_hot | | 414 µV slow_hot | missed |
+| supply current | ≤ 1.2 mA | 0.692 mA | (tt only) | met |
+| settling ratio, 100 mV step, code 6, 10 kΩ, to the line's final level | ≥ 2 | 2.79 | 2.25 slow_hot | met |
+| settling ratio at 100 kΩ, to the line's final level (project row) | ≥ 2 | 0.157 | 0.151 slow_cold | missed |
+| line DC gain at 10 kΩ (project row) | ≥ 0.99 | 0.9914 | 0.9910 fast_hot | met |
+| local loops' least phase margin, every code at 10 kΩ and top code at 100 kΩ | ≥ 45° | 51.9° | 46.9° fast_cold | met |
+| the same over the codes at 10 kΩ (project row) | ≥ 45° | 51.9° | 46.9° fast_cold | met |
+| main loop's gain margin, top code, 100 kΩ | ≥ 1 dB | 3.16 dB | 2.02 dB fast_cold | met |
+| start-up (worst of 10 kΩ and 100 kΩ, RST_N high and released at 6 µs) | ≤ 20 µs | 8.3 µs | 15.3 µs slow_cold | met |
+| start-up after 10 µs off, supply and IBIAS or IBIAS alone (project row, restart bench) | ≤ 20 µs | 13.7 µs | 18.0 µs slow_cold | met |
+| saturation margin (project row, sat bench) | ≥ 0 mV | 49.0 mV | 2.9 mV slow_hot | met |
+| DC current out of X1 at 100 kΩ (project row) | within ±0.5 µA | -0.27 µA | -0.27 µA tt | met |
+| the same over 30 mismatch samples at tt (project row) | within ±1.5 µA | -1.80 to +1.02 µA | | missed (one sample; sigma 0.79 µA over 100 seeds) |
+| stretch: bandwidth ratio at code 7 | ≥ 4 | 4.12 | (tt only) | met |
+| model against transistors: Cn at 1 MHz, worst of eight codes | ≤ 10% | 1.75% | 2.41% fast_hot | met (model, VCIIs fitted in the extracted core) |
+| the model's Cn at code 4 (project row, the code law) | 2.38 to 3.22 pF | 2.402 pF | (tt only) | met (model) |
 | logic bench failures and unknown outputs under reset | 0, 0 | 0, 0 | (no corner) | met (RTL in Icarus, kit cells in ngspice at tt) |
 | logic through the stock flow: setup, hold slack, violations | ≥ 0, ≥ 0, 0 | 4.99 ns, 0.417 ns, 0 | slow and fast Liberty, 5% derate | met (routed) |
 
-At DC the canceller loads the line with X1's output resistance alone (C1 blocks DC): 1.14-1.22 MOhm
+At DC the canceller loads the line with X1's output resistance alone (C1 blocks DC): 1.10-1.22 MOhm
 over the corners (bench dcgain), so the line's DC gain from the pixel is 0.991-0.992 at 10 kΩ and
-0.920-0.922 at 100 kΩ; the DC shift at 100 kΩ is -14 mV at tt and 15 mV at slow_hot (startup bench).
+0.919-0.925 at 100 kΩ; the DC shift at 100 kΩ is -27 mV at tt and -23 to +1 mV at the other corners
+(startup bench).
 The level loop of the VR buffer has its unity gain at 16-30 kHz (loops bench). A line step moves the
 loop's null, because Y1 moves with the line (design review R34), and sends the step's charge through
 R2, which the loop gives back. CFF, 24 fF from OUT (the follower's copy of the line) to the loop's
-node G, takes most of the first at 10 kΩ; at 100 kΩ what is left is a tail of 0.6 to 4.7 mV 5 µs after the edge, which is why a
+node G, takes most of the first at 10 kΩ; at 100 kΩ what is left is a tail of 0.3 to 4.7 mV 5 µs after the edge, which is why a
 100 kΩ line settles slower than the bare line. The settle bench judges each line to its operating
 point at the new pixel level.
 At the worst crossing for peaking (ss, 1.32 V, -20 C, rppd bcs, MIM wcs) top code at 10 kΩ peaks
-1.86 dB and mid code at 2 kΩ 2.54 dB, and VCII #1's Y sensor has 41.8° at top code with 10 kΩ
+1.84 dB and mid code at 2 kΩ 2.55 dB, and VCII #1's Y sensor has 41.7° at top code with 10 kΩ
 (`signoff sim` of the peak and loops benches on a configuration that adds the crossing as a corner,
-extracted, 2026-12-25; not part of the CI run; both listed in `signoff/pending`).
-X1's DC current over mismatch has a sigma of 0.79 µA (seeds 1 to 100 of the dcgain deck at tt, extracted;
-0.74 µA on the core before this change), so whether the 30 samples stay within ±1.5 µA depends on the
-draw, which moves whenever the drawing renumbers the extracted devices (design note on X1's DC current
-over mismatch).
+extracted, the tree of 385fae4, 2026-12-25; not part of the CI run; both listed in `signoff/pending`).
+X1's DC current over mismatch has a mean of -0.24 µA and a sigma of 0.79 µA (seeds 1 to 100 of the
+dcgain deck at tt, extracted, the tree of 385fae4), so whether the 30 samples stay within ±1.5 µA
+depends on the draw, which moves whenever the drawing renumbers the extracted devices (design note on
+X1's DC current over mismatch).
 
 The datasheet, `docs/datasheet.md` (`make datasheet`), was generated on the second cut and has not
 been regenerated for this one; it has the pins, the operating range, every row

@@ -28,8 +28,8 @@ Review of the first cut (R13 to R20). Figures: `signoff run signoff/albanc.toml`
 
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
-| R13 | the flipped-voltage-follower shunts sit in triode | `sat` bench (least VDS - VDS,sat of every MOS that must be saturated, on the extracted core's devices too), project row sat_margin at every corner | fixed: least margin 9.5 mV (fast_hot), 22.4 slow_hot, 30.7 slow_cold, 43.1 fast_cold, 49.0 tt: met. Level-shifted shunt gates and a Y level from an rppd (design note on the VCII shunts) |
-| R14 | DC current out of X1 shifts the line | `startup` idc_x1_ua and sink_margin_mv at 100 kOhm; project row dc_current_x1 (at most 0.5 uA) | fixed: VR's level is servoed on the core's own Y1 and Z2 (X2's offset nulled with it); VCII #1's cascodes on the Y level so MP1 sees MP3's VDS; -0.09 to 0.31 uA over the corners: met |
+| R13 | the flipped-voltage-follower shunts sit in triode | `sat` bench (least VDS - VDS,sat of every MOS that must be saturated, on the extracted core's devices too), project row sat_margin at every corner | fixed: least margin 2.9 mV (slow_hot, VCII #2's MP1C), 8.4 fast_hot, 30.7 slow_cold, 43.1 fast_cold, 49.0 tt (CI run of 385fae4, extracted core): met. Level-shifted shunt gates and a Y level from an rppd (design note on the VCII shunts) |
+| R14 | DC current out of X1 shifts the line | `startup` idc_x1_ua and sink_margin_mv at 100 kOhm; project row dc_current_x1 (at most 0.5 uA) | fixed: VR's level is servoed on the core's own Y1 and Z2 (X2's offset nulled with it); VCII #1's cascodes on the Y level so MP1 sees MP3's VDS; -0.27 to 0.01 uA over the corners (CI run of 385fae4): met |
 | R15 | start-up is judged on the easy case | `startup` settle_us = the worse of its 10 kOhm and 100 kOhm runs, each run long enough to drift under 1 mV over its last 2 us | tested: 20.0-48.2 us, missed at four corners (100 kOhm), pending; the trade against the settle row is in the design note on the VR level servo |
 | R16 | the VR buffer's hold capacitor is a MOS in depletion | `loops` prints vr_level_ugf_khz at every corner | fixed: CG is MIM (4 pF, split to VDD and VSS); the level loop's unity gain is 25 kHz at tt (loops bench) and moves with the OTA's gm over the corners |
 | R17 | bias cascodes leave saturation hot | `sat` over the bias | fixed: the input and PB references redrawn with followers (design note on the bias cascodes); bias least margin 30.7-59.9 mV over the corners |
@@ -44,15 +44,15 @@ follower and logic as schematics); attempts on the schematic are in runs/.
 | # | finding | test or run that shows it | state |
 |---|---|---|---|
 | R21 | the line never reaches the pixel's level (DC gain 0.955 at 10 kOhm) | `dcgain` (two operating points, pixel 0.70 and 0.80 V, code 4), project row line_dc_gain_10k (at least 0.99, every corner) | met: 0.9913-0.9919 over the corners (X1's output resistance 1.14-1.23 MOhm); 0.919-0.923 at 100 kOhm, printed. VCII #1's cascodes MP1C follow Z1 with their body on their source, so MP1 sees X1's VDS change; VCII #1's long shunts and X cascode on its own VBX1 line cut MN3's share (design note on X1's output resistance; runs/x1-attempts.md) |
-| R22 | the level servo makes a 100 kOhm line slower than the bare line | `settle` 100 kOhm case judged to the operating point at the new level, project row settle_100k (at least 2, every corner) | missed at every corner: 0.158 (tt, slow_cold) to 0.504 (slow_hot), the line 0.6 to 4.7 mV from its final level 5 µs after the edge (settle bench, extracted core, 2026-12-25). Y1's move (R34) is matched by CFF only between the corners, and the servo gives back the step's charge through R2 (design note on the line's last millivolt). Pending |
+| R22 | the level servo makes a 100 kOhm line slower than the bare line | `settle` 100 kOhm case judged to the operating point at the new level, project row settle_100k (at least 2, every corner) | missed at every corner: 0.151 (slow_cold) to 1.10 (slow_hot), the line 0.3 to 4.7 mV from its final level 5 µs after the edge (settle bench, extracted core, CI run of 385fae4, 2026-12-25). Y1's move (R34) is matched by CFF only between the corners, and the servo gives back the step's charge through R2 (design note on the line's last millivolt). Pending |
 | R23 | start-up waits on the VR's NB filter | `startup` | met: the NB filter is 0.45-1.82 us (XMRF 16 um long); start-up 8.9-16.0 us over the corners (48.2 us before), the worst of four runs (10 and 100 kOhm, RST_N high and RST_N released at 6 us) |
-| R24 | X1's offset current under mismatch | `dcgain` over 30 samples at tt, project row dc_current_x1_mismatch (within +-1.5 uA) | missed: -1.67 uA in sample 29 of 30 (CI run of f32aafa, 2026-12-25); sigma 0.79 uA over 100 seeds, 0.74 on the core before, whose 30 samples read -1.42 to +1.31 uA (1.52 uA of sigma on the second cut). VCII #1's shunts at 2.5 um / 1 um (5 times the area), its X cascode 5 um / 2 um, the VR servo's pair and mirror at 4 times their area (their offset reaches X1 through R2); shunts of 4 um / 1.6 um took sigma to 0.54 uA on the schematic but VCII #1's sensor to 40 degrees at fast_cold (runs/x1-attempts.md) |
-| R25 | the worst peaking lies between the locked corners | `make corners` (its own section), listed in signoff/pending under corners:worst_crossing_peak | listed: on the third cut's extracted core the crossing peaks 1.87 dB (top, 10 kOhm) and 2.57 dB (mid, 2 kOhm), against 1.18 and 2.08 dB at fast_cold (peak bench on a configuration that adds the crossing as a corner); make corners has not been rerun on the third cut |
-| R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.18 dB at fast_cold (1.54 before), at most 0.08 dB elsewhere; least local margin 47.3 degrees (VCII #1's Y sensor, fast_cold, top code at 10 kOhm, with the lead's top plate on R2's tap one unit from Y1; loops bench, 2026-12-25); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.10 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
-| R27 | the noise row may lie under this architecture's floor | `noise` at slow_hot with its shares | 402 uV against 300 (435 before; 394 before the VR's start-up booster and larger servo pair): VCII #1's shunts fell from 160-174 to 96-99 uV each, VCII #2's short shunts lead at 162 uV each (runs/noise-attempts.md, attempt 6) |
+| R24 | X1's offset current under mismatch | `dcgain` over 30 samples at tt, project row dc_current_x1_mismatch (within +-1.5 uA) | missed: -1.80 uA in sample 29 of 30 (CI run of 385fae4, 2026-12-25; -1.67 before the Y level was set 10% lower); sigma 0.79 uA over 100 seeds, mean -0.24 uA; sigma 0.74 on the core before the redrawing of f32aafa, whose 30 samples read -1.42 to +1.31 uA (1.52 uA of sigma on the second cut). VCII #1's shunts at 2.5 um / 1 um (5 times the area), its X cascode 5 um / 2 um, the VR servo's pair and mirror at 4 times their area (their offset reaches X1 through R2); shunts of 4 um / 1.6 um took sigma to 0.54 uA on the schematic but VCII #1's sensor to 40 degrees at fast_cold (runs/x1-attempts.md) |
+| R25 | the worst peaking lies between the locked corners | `make corners` (its own section), listed in signoff/pending under corners:worst_crossing_peak | listed: the crossing peaks 1.84 dB (top, 10 kOhm) and 2.55 dB (mid, 2 kOhm), against 1.27 and 2.12 dB at fast_cold (peak bench on a configuration that adds the crossing as a corner, extracted core, the tree of 385fae4); make corners has not been rerun on the third cut |
+| R26 | a lead across R2 mends top code and not mid code | `peak` and `loops` at every corner | lead 0.15 pF: top code at 10 kOhm 1.27 dB at fast_cold (1.54 without it), at most 0.36 dB elsewhere (CI run of 385fae4); least local margin 46.9 degrees (VCII #1's Y sensor, fast_cold, top code at 10 kOhm, with the lead's top plate on R2's tap one unit from Y1; loops bench, CI run of 385fae4); 0.2 pF took fast_cold's top code to 0.93 dB but both Y sensors under 45 degrees (38.3). Mid code at 2 kOhm 2.12 dB at fast_cold; the structural attempts on C1's path to X2 took 0.10-0.15 dB off it (runs/peaking-attempts.md, attempts 7 to 9) |
+| R27 | the noise row may lie under this architecture's floor | `noise` at slow_hot with its shares | 414 uV against 300 (CI run of 385fae4; 400 before the Y level was set 10% lower, 435 on the second cut; 394 before the VR's start-up booster and larger servo pair): VCII #1's shunts fell from 160-174 to 98-101 uV each, VCII #2's short shunts lead at 174 uV each (runs/noise-attempts.md, attempt 6) |
 | R28 | large steps | `make modes` (mode_steps, mode_range) | the mode benches print the line's linear range and the largest linear step; `make modes` was not rerun on the third cut, so these stand at the second cut's record |
 | R29 | start-up after a lost reference or a power-down | `restart`, project row startup_return | met: a detector on PB holds the window's node at VSS while PB is off; 9.7 to 18.3 µs over the corners (extracted core) |
-| R31 | local loops at other codes and sources | `loops` at every code, 10 kOhm; row stability_loops_10k | met at every corner, 47.3° worst: a 3.0 pF VR decoupler, VCII #1's 25 µm bypass, the lead on R2's tap; crossing 41.8°, listed |
+| R31 | local loops at other codes and sources | `loops` at every code, 10 kOhm; row stability_loops_10k | met at every corner, 46.9° worst (CI run of 385fae4): a 3.0 pF VR decoupler, VCII #1's 25 µm bypass, the lead on R2's tap; crossing 41.7°, listed |
 | R34 | Y1 moves with the line; the servo's null follows | `settle`, to the operating point | met at 10 kΩ: CFF (24 fF, OUT to G) moves G with the line; 2.18-3.19 over corners (1.45 at slow_hot before). Y1 still moves |
 | Q4 | bandwidth least at 1.08 V, 85 °C, rppd high, MIM low | `signoff/crossings.toml`, ss and ff | met: 2.585 and 2.507 (2.415, 2.393 before); a 10% lower Y level gives X2's source and MN1 room; slow_cold mid-code peaking 1.59 dB |
 | P1 | power-up with RST_N high and a servo fast only under reset | `startup` with RST_N high and with RST_N low for its first part | met: a start-up window timed from the bias (a PMOS on PB charging 1.2 pF, closing 18-29 us after power-up) switches three exact copies of the servo's OTA onto G, so the loop is 61-125 kHz while the IP starts and nulls where the plain loop does; RST_N plays no part, and the runs with RST_N released settle within 0.4 us of those with RST_N high |

@@ -47,14 +47,15 @@ current at -0.13 uA at tt, but it lowered beta1 and the ff point read 2.491: lef
 second cut's typical level. `signoff/crossings.toml` judges bw_ratio_code6 at both points on every
 CI run: 2.585 (ss) and 2.507 (ff).
 
-**What it costs** (`signoff sim`, extracted core, every other row at the five locked corners):
+**What it costs** (CI run of 385fae4, extracted core, at the five locked corners; the same figures as
+the `signoff sim` runs that chose the fix):
 - Cn at 1.08 V rises with X2's output resistance, most at slow_cold: mid code at 2 kOhm peaks 1.59 dB
   there (1.20 before) and 1.36 dB at slow_hot (1.07); top code at 10 kOhm 0.36 and 0.16 dB (0.06 and
   0.04). The ss point and slow_hot differ in the MIM alone, so slow_hot's Cn rises with any mend of
   the ss point.
 - fast_cold: top code at 10 kOhm 1.269 dB (1.222), mid code 2.123 dB (2.087).
 - The worst of the 30 mismatch samples at tt: mid code 1.385 dB (1.372), 11 of 30 over 1 dB as before.
-- noise_mid at slow_hot: 413.7 uV (399.7).
+- noise_mid at slow_hot: 413.7 uV (399.7); VCII #1's shunts give 98-101 uV each (96-99).
 - X1's DC current moves with the lower level: -0.27 uA at tt (-0.14); the worst of the 30 mismatch
   samples -1.80 uA (-1.67).
 - The least saturation margin is VCII #2's MP1C at slow_hot, 2.9 mV (5.0).
