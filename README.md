@@ -154,7 +154,8 @@ the pending list.
   on its own supply; `bench/block/`: each block's own bench and the delay-budget bench;
   `bench/model.py` (the model bench), `bench/stabmap.py`, `bench/model_records.py`, `bench/logic/`
   (the logic's Icarus bench and its ngspice check of the kit cells), `bench/flow.py`,
-  `bench/datasheet/` (the datasheet's own decks).
+  `bench/datasheet/` (the datasheet's own decks), `bench/configfiles.py` (a configuration and the
+  files it includes, for the scripts that read the cells or rows).
 - `model/vcii.va`: the VCII+ model (OpenVAF); `rtl/albanc_ctrl.sv`: the code logic; `flow/`: its
   stock OpenROAD flow (config, constraints, one script).
 - `signoff/`: `albanc.limits.toml` and `core.limits.toml` (the locked rows, copied unchanged),
