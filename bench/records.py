@@ -139,13 +139,18 @@ def fail_usage(message):
 
 # ---------------------------------------------------------------- configuration and rows
 
-def load_rows(config):
-    """Every [[spec]] row of `config` and the files it includes, as dicts; exits if one is unreadable."""
+def config_tables(config):
+    """(name, table) of `config` and of each file it includes; exits if one is unreadable."""
     try:
-        tables = configfiles.parts(config, ROOT)
+        return configfiles.parts(config, ROOT)
     except configfiles.ConfigError as error:
         print(f"records.py: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def load_rows(config):
+    """Every [[spec]] row of `config` and the files it includes, as dicts; exits if one is unreadable."""
+    tables = config_tables(config)
     rows = []
     for name, table in tables:
         for row in table.get("spec", []):
@@ -436,11 +441,7 @@ class Record:
 def netlists(schematic):
     """(short label, sentence) on the netlists that signoff simulates: a cell with a layout in CONFIG or
     a file that it includes is extracted unless --schematic; the rest are schematics."""
-    try:
-        tables = configfiles.parts(CONFIG, ROOT)
-    except configfiles.ConfigError as error:
-        print(f"records.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    tables = config_tables(CONFIG)
     library, keyed = {}, {}
     for _, table in tables:
         library.update(table.get("library", {}))
