@@ -734,21 +734,28 @@ def build(args):
            f"{min(v['ibias_v'] for v in levels.values()):.3f} to {max(v['ibias_v'] for v in levels.values()):.3f} V "
            f"over the corners | ds_levels at every corner, extracted core |",
            f"| LINE, DC | the pixel's level; 0.75 V in every bench (the follower's sink saturated at slow_cold); "
-           "shift below | the specification's bench |", ""]
+           "shift below. The rows are met, where section 2 says met, with the line at 0.75 V. At fast_hot the "
+           "bandwidth row fails with the pixel at 0.83 V, the top of the THD row's swing: above 0.75 V VCII #1's Z "
+           "buffer input (MN5) runs out of drain room and the canceller cancels less (a bw run at fast_hot with "
+           "the pixel at 0.83 V, not among this datasheet's runs). | the specification's bench |", ""]
     least = modes.get("mode_leastline")
     if least is None:
         raise Missing(f"{rel(ROOT / args.modes)} has no mode_leastline section (the least line per code)")
     md += ["**Line capacitance per code.** The least line (plus the IP's own loading) with at most 1 dB of peaking "
            "at 10 kΩ and 100 kΩ and no right-half-plane pole, at each corner (mode run mode_leastline, "
            f"`make modes`, {modes_made}, {'extracted core' if modes_extracted else 'schematic'}); the datasheet's "
-           "figure is the largest over the corners. The bench line is 4 pF.", "",
+           "figure is the largest over the corners. The bench line is 4 pF. These hold for a lumped line at LINE. "
+           "Wire resistance between LINE and the line's capacitance adds delay to the canceller's loop: with 2 kΩ "
+           "of wire spread along the line, top code at 10 kΩ and mid code at 2 kΩ peak far over 1 dB at fast_cold "
+           "(fail; not among this datasheet's runs).", "",
            "| code | " + " | ".join(str(c) for c in range(8)) + " |", "|---|" + "---|" * 8]
     per_corner = {row[0]: [fnum(x) for x in row[1:9]] for row in least["rows"]}
     worst_line = [max(v[c] for v in per_corner.values()) for c in range(8)]
     md.append("| least line (pF) | " + " | ".join(f"{v:.2f}" for v in worst_line) + " |")
     worst_at = [max(per_corner, key=lambda k: per_corner[k][c]) for c in range(8)]
     md += ["| at | " + " | ".join(worst_at) + " |", ""]
-    md.append("**Source impedance per code** (4 pF line): the least pixel source at and above which the stability "
+    md.append("**Source impedance per code** (4 pF lumped at LINE; a resistive line: see the line capacitance "
+              "above): the least pixel source at and above which the stability "
               "map keeps peaking within 1 dB at every mapped corner:")
     md.append("")
     if records["stabmap"]:

@@ -88,9 +88,10 @@ over the corners (bench dcgain), so the line's DC gain from the pixel is 0.991-0
 The level loop of the VR buffer has its unity gain at 16-30 kHz (loops bench). A line step moves the
 loop's null, because Y1 moves with the line (design review R34), and sends the step's charge through
 R2, which the loop gives back. CFF, 24 fF from OUT (the follower's copy of the line) to the loop's
-node G, takes most of the first at 10 kΩ; at 100 kΩ what is left is a tail of 0.3 to 4.7 mV 5 µs after the edge, which is why a
-100 kΩ line settles slower than the bare line. The settle bench judges each line to its operating
-point at the new pixel level.
+node G, takes most of the first at 10 kΩ; at 100 kΩ what is left is a tail of 0.3 to 4.7 mV 5 µs
+after the edge. The settle bench judges each line to its operating point at the new pixel level, its
+final level; so judged, a 100 kΩ step settles slower than on the bare line at four corners and 1.10
+times as fast at slow_hot (fails).
 At the worst crossing for peaking (ss, 1.32 V, -20 C, rppd bcs, MIM wcs) top code at 10 kΩ peaks
 1.84 dB and mid code at 2 kΩ 2.55 dB, and VCII #1's Y sensor has 41.7° at top code with 10 kΩ
 (`signoff sim` of the peak and loops benches on a configuration that adds the crossing as a corner,

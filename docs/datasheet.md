@@ -40,16 +40,16 @@ Albanc is a grounded negative capacitor that sits on an image-sensor column line
 | supply VDD | 1.08 to 1.32 V | the specification's corners |
 | temperature | -20 to 85 °C | the specification's corners |
 | IBIAS | 10uA sunk (the bench reference); pin at 0.580 to 0.841 V over the corners | ds_levels at every corner, extracted core |
-| LINE, DC | the pixel's level; 0.75 V in every bench (the follower's sink saturated at slow_cold); shift below | the specification's bench |
+| LINE, DC | the pixel's level; 0.75 V in every bench (the follower's sink saturated at slow_cold); shift below. The rows are met, where section 2 says met, with the line at 0.75 V. At fast_hot the bandwidth row fails with the pixel at 0.83 V, the top of the THD row's swing: above 0.75 V VCII #1's Z buffer input (MN5) runs out of drain room and the canceller cancels less (a bw run at fast_hot with the pixel at 0.83 V, not among this datasheet's runs). | the specification's bench |
 
-**Line capacitance per code.** The least line (plus the IP's own loading) with at most 1 dB of peaking at 10 kΩ and 100 kΩ and no right-half-plane pole, at each corner (mode run mode_leastline, `make modes`, 2026-12-24 09:09 UTC, extracted core); the datasheet's figure is the largest over the corners. The bench line is 4 pF.
+**Line capacitance per code.** The least line (plus the IP's own loading) with at most 1 dB of peaking at 10 kΩ and 100 kΩ and no right-half-plane pole, at each corner (mode run mode_leastline, `make modes`, 2026-12-24 09:09 UTC, extracted core); the datasheet's figure is the largest over the corners. The bench line is 4 pF. These hold for a lumped line at LINE. Wire resistance between LINE and the line's capacitance adds delay to the canceller's loop: with 2 kΩ of wire spread along the line, top code at 10 kΩ and mid code at 2 kΩ peak far over 1 dB at fast_cold (fail; not among this datasheet's runs).
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | least line (pF) | 2.87 | 3.05 | 3.23 | 3.40 | 3.58 | 3.75 | 3.93 | 4.13 |
 | at | fast_cold | fast_cold | fast_cold | fast_cold | fast_cold | fast_cold | fast_cold | fast_cold |
 
-**Source impedance per code** (4 pF line): the least pixel source at and above which the stability map keeps peaking within 1 dB at every mapped corner:
+**Source impedance per code** (4 pF lumped at LINE; a resistive line: see the line capacitance above): the least pixel source at and above which the stability map keeps peaking within 1 dB at every mapped corner:
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|

@@ -2,7 +2,8 @@
 
 One row for each finding of *Albanc design review of the plan* (R1 to R12) and of its review of the
 first cut (R13 to R20), of its review of the second cut (R21 to R28), of the third cut's plan (P1 to
-P5), R29, R31 and R34 of its review of the third cut, and Q4 of its review of the fourth-cut plan.
+P5), R29, R31 and R34 of its review of the third cut, Q4 of its review of the fourth-cut plan, and D1,
+a review of the documents.
 "Test" names the bench or run that shows the finding; "State" says what that run showed. Figures are from
 `signoff run signoff/albanc.toml` on 2026-12-24 and from `signoff sim` of the block benches at tt, on
 the schematic (kit models, estimated wire loads), unless a row says otherwise. The second review's
@@ -55,6 +56,7 @@ follower and logic as schematics); attempts on the schematic are in runs/.
 | R31 | local loops at other codes and sources | `loops` at every code, 10 kOhm; row stability_loops_10k | met at every corner, 46.9° worst (CI run of 385fae4): a 3.0 pF VR decoupler, VCII #1's 25 µm bypass, the lead on R2's tap; crossing 41.7°, listed |
 | R34 | Y1 moves with the line; the servo's null follows | `settle`, to the operating point | met at 10 kΩ: CFF (24 fF, OUT to G) moves G with the line; 2.18-3.19 over corners (1.45 at slow_hot before). Y1 still moves |
 | Q4 | bandwidth least at 1.08 V, 85 °C, rppd high, MIM low | `signoff/crossings.toml`, ss and ff | met: 2.585 and 2.507 (2.415, 2.393 before); a 10% lower Y level gives X2's source and MN1 room; slow_cold mid-code peaking 1.59 dB |
+| D1 | documents overstated 100 kΩ settling, LINE's range, the line model | `settle` to the final level (CI of 385fae4); others unrecorded | stated: 100 kΩ settling fails; bandwidth fails at fast_hot at 0.83 V; 2 kΩ wire breaks peaking |
 | P1 | power-up with RST_N high and a servo fast only under reset | `startup` with RST_N high and with RST_N low for its first part | met: a start-up window timed from the bias (a PMOS on PB charging 1.2 pF, closing 18-29 us after power-up) switches three exact copies of the servo's OTA onto G, so the loop is 61-125 kHz while the IP starts and nulls where the plain loop does; RST_N plays no part, and the runs with RST_N released settle within 0.4 us of those with RST_N high |
 | P2 | code change or RST_N release with a slow servo | `mode_code` and `mode_reset`, judged to the pixel's level | judged to the pixel's level the runs fail, because the line's own DC shift (up to 14 mV at 100 kOhm) exceeds the 1 mV band; against the line's level before the change the line is back within 0.2 mV at 10 kOhm and 1.6 mV at 100 kOhm 60 us later (partial mode run, runs/third-cut-rows.md) |
 | P3 | the 100 kOhm tail with the servo twenty times slower | `settle` at 100 kOhm; `loops` vr_level_ugf_khz | not met: the loop's unity gain is 16-30 kHz (loops bench), so the 100 kOhm tail stays (R22, R34) |

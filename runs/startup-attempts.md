@@ -26,7 +26,11 @@ and settle benches, 2026-12-24; the level loop's unity gain from the loops bench
 
 Attempts 7 to 15 come from the startup fixture's 100 kΩ run with RST_N high, unless the row names
 the startup bench. In attempts 14 and 15 the runs with RST_N released at 6 µs settle within 0.03 µs of the runs with
-RST_N high, because the code change from 0 to 4 falls inside the start-up window.
+RST_N high, because the code change from 0 to 4 falls inside the start-up window. The settle
+figures in the table are to each line's level 2 µs (10 kOhm) and 5 µs (100 kOhm) after the step, as
+the settle bench of that day judged them. Judged to the line's final level, a 100 kOhm step settles
+slower than on the bare line at four corners and 1.10 times as fast at slow_hot (fails;
+`signoff/pending`).
 
 The settle row and the start-up row pull a plain loop's speed opposite ways: a line step sends a
 net charge Cn·ΔV through R2, which the servo integrates and then undoes at its own time constant,

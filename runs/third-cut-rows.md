@@ -65,9 +65,12 @@ line. The 100 mV step's gains are 0.953 up and 0.958 down. The largest linear st
 
 ## 4. The line's DC range (mode_range, every locked corner)
 
-The range is taken at code 6 and 10 kOhm, with the pixel swept by operating points from 0.30 to
-1.20 V. The edges are the levels where X1's PMOS source MP3, or its NMOS sink MN3C over MN3, reaches
-VDS = VDS,sat. They are listed in the following table.
+The range counts X1's devices alone: it is taken at code 6 and 10 kOhm, with the pixel swept by
+operating points from 0.30 to 1.20 V, and its edges are the levels where X1's PMOS source MP3, or its
+NMOS sink MN3C over MN3, reaches VDS = VDS,sat. They are listed in the following table. The other
+blocks' devices are not counted: above 0.75 V VCII #1's Z buffer input MN5 runs out of drain room
+and the canceller cancels less, so at fast_hot the bandwidth row fails with the pixel at 0.83 V
+(Albanc datasheet, section 1, operating range).
 
 | corner | MP3 margin at 0.75 V, mV | sink margin at 0.75 V, mV | top edge: pixel, line (V) | bottom edge: pixel, line (V) |
 |---|---|---|---|---|

@@ -37,15 +37,23 @@ VCII #1's sensor loop.
 
 The table gives the rows that the VR buffer touches, each from signoff sim of its bench at every
 corner (extracted core, VR buffer as a schematic, 2026-12-24). Start-up is the worst of four runs:
-10 kΩ and 100 kΩ, each with RST_N high and with RST_N released 6 µs after start.
+10 kΩ and 100 kΩ, each with RST_N high and with RST_N released 6 µs after start. The settle bench of
+that day judged each line to its own level 2 µs after the step at 10 kΩ and 5 µs after it at
+100 kΩ, while the level servo's tail was still moving.
 
-| corner | startup (at most 20 µs) | settle ratio (at least 2) | settle ratio at 100 kΩ (at least 2) | sat margin | least loop margin |
+| corner | startup (at most 20 µs) | settle ratio, to the level 2 µs after the step (at least 2) | settle ratio at 100 kΩ, to the level 5 µs after the step (at least 2) | sat margin | least loop margin |
 |---|---|---|---|---|---|
 | tt | 10.6 µs | 2.63 | 1.18 | 49.0 mV | 52.3° |
 | slow_cold | 14.9 µs | 2.76 | 1.24 | 30.7 mV | 56.2° |
 | slow_hot | 13.0 µs | 2.65 | 1.85 | 22.4 mV | 52.4° |
 | fast_hot | 6.7 µs | 2.87 | 1.69 | 11.1 mV | 48.4° |
 | fast_cold | 14.7 µs | 2.99 | 0.76 | 43.1 mV | 56.1° |
+
+Judged to the line's final level, a 100 kΩ step settles slower than on the bare line at tt,
+slow_cold, fast_hot and fast_cold (ratio 0.151 to 0.170) and 1.10 times as fast at slow_hot, against
+at least 2 (fails). At 10 kΩ the ratio is 2.79 at tt and 2.25 at slow_hot, its worst corner (met).
+Both are from the settle bench, which judges each line to its operating point at the new pixel level
+(CI run of 385fae4, 2026-12-25, extracted core; design note on the line's last millivolt).
 
 The noise at slow_hot is 436.2 µV against 435.45 µV before. The shorter NB filter lets more of NB's
 noise through (the bias's MP2 and MN1 rose by 0.7 µV each, XMRF gives 15.7 µV), and the booster gives
