@@ -39,7 +39,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -50,6 +49,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import configfiles  # noqa: E402
+
 NOT_RECORDED = "not recorded yet"
 # What in signoff sim's output says that a bench did not run (as the Makefile's typ target reads it).
 NOT_RUN = re.compile(r"runs failed|gave no value|ngspice:|exited with|SIGNOFF ERROR")
@@ -119,22 +121,16 @@ def figures(*paths):
 
 def load_config(path):
     """The configuration with its includes: corners, rows (in the report's order), benches, cells."""
-    path = ROOT / path
-    if not path.is_file():
-        raise Missing(f"the configuration {rel(path)} is missing")
-    config = tomllib.loads(path.read_text())
+    try:
+        tables = configfiles.parts(path, ROOT)
+    except configfiles.ConfigError as error:
+        raise Missing(str(error)) from error
     merged = {"corner": [], "spec": [], "bench": [], "cell": [], "library": {}}
-    includes = config.get("include", [])
-    for name in [includes] if isinstance(includes, str) else includes:
-        if not (ROOT / name).is_file():
-            raise Missing(f"{rel(path)} includes {name}, which is missing")
-        part = tomllib.loads((ROOT / name).read_text())
+    # included files first, in the order listed, then the configuration's own
+    for _, part in reversed(tables):
         for key in ("corner", "spec", "bench", "cell"):
             merged[key] += part.get(key, [])
         merged["library"].update(part.get("library", {}))
-    for key in ("corner", "spec", "bench", "cell"):
-        merged[key] += config.get(key, [])
-    merged["library"].update(config.get("library", {}))
     return merged
 
 
